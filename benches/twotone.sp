@@ -1,0 +1,44 @@
+* Ingmix two-tone intermodulation, low range
+.include $ROOT/ip/ingmix.spice
+
+* Supply and reference
+vvdd vdd 0 dc {vdd}
+iiref 0 iref dc 100u
+
+* Two tones at -30 dBm available each from 50 ohm, bench DC block and pad
+vrf_first rf_mid 0 dc 0 sin(0 0.02 932e6)
+vrf_second rf_source rf_mid dc 0 sin(0 0.02 936e6)
+rrf rf_source rf_block 50
+cblock rf_block rf_in 100p
+cpad rf_in 0 0.3p
+
+* LO at 0 dBm available from 50 ohm
+vlo lo_source 0 dc 0 sin(0 0.632456 888e6)
+rlo lo_source lo_in 50
+
+* Low range through 1 kOhm
+vrange range_source 0 dc 0
+rrange range_source range 1k
+
+* IF load of the next stage
+rload if_p if_n 750
+cload_p if_p 0 1p
+cload_n if_n 0 1p
+
+xdut vdd 0 rf_in lo_in if_p if_n range iref ingmix
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save rf_source if_p if_n
+
+* Run both tones
+tran 10p 600n 350n
+linearize rf_source if_p if_n
+let src = v(rf_source)
+let ifd = v(if_p) - v(if_n)
+wrdata twotone_low.txt src ifd
+.endc
+.end

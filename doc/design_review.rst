@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each row below is a failing case that they worked
+through by hand, its severity, the fix now in the design (or the reason there is
+none), and the test or run that covers it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ff_hot in the high range, fixed IREF, hot mobility and low
+       res_high_po take 3.8 to 5 dB off every gm times R product, so a design
+       of 11.3 dB at tt reads 6 to 7.5 dB.
+     - high
+     - Gain budgeted at the worst corner, about 16 dB at tt. The Gm sits close
+       to 1/Rs, so Gm times R follows a resistor ratio.
+     - conversion_gain_high at ss_cold and ff_hot
+   * - R2
+     - At tt in the high range, the load PMOS at L = 0.15 um has ro near
+       1.8 kOhm, so a load R of 0.8 kOhm becomes 0.55 kOhm and 3.2 dB is lost.
+     - high
+     - R_eff is R in parallel with ro in the budget, with R near 2 kOhm.
+     - load bench prints r_eff_ohm; conversion rows
+   * - R3
+     - A substrate-body NMOS follower into 375 ohm gives 0.68 to 0.71, not 0.8,
+       because of body effect.
+     - medium
+     - A_buf budgeted at 0.70.
+     - conversion rows
+   * - R4
+     - At ss_cold a Gm device at gm/Id near 6 needs 0.25 to 0.3 V of VDS and
+       the stack no longer fits in 1.62 V. Held at 0.15 V it enters triode and
+       loses about 4 dB.
+     - high
+     - Gm devices at gm/Id of 15 to 20, gain set by Rs, headroom counted with
+       the x-node dip and the IF swing.
+     - make headroom, recorded in the design log; conversion_gain_high at
+       ss_cold
+   * - R5
+     - At ss_cold, LO followers near 0.5 V leave the pair's loads 0.07 V of
+       drop, so the switch gates see about 0.09 V and the quad barely switches.
+     - high
+     - Followers biased low, pair drop of at least 0.25 V, switches sized to
+       steer with 0.1 V, at least 0.3 V differential at the gates.
+     - conversion bench prints lo_gate_vpp; conversion_gain_high
+   * - R6
+     - With 16 mismatch samples, VDD ripple on the balun's resistor loads
+       reaches the tail-less Gm as common mode, and mismatch of R and the
+       switches turns 3 % of it differential, for 24 to 29 dB of rejection.
+     - high
+     - High-pass near 200 MHz between balun and Gm, large interdigitated R,
+       full LO swing.
+     - supply_rejection, 16 samples
+   * - R7
+     - 60 pF of Cex puts the load pole at 10.3 to 11.8 MHz, and the area given
+       covered one side only.
+     - medium
+     - About 70 pF a side, 70000 um2 of MIM for the pair.
+     - load bench prints pole_mhz
+   * - R8
+     - Mismatch of the two quad tails switched at the LO gives -13 to -21 dBc
+       of LO feedthrough against -40 dBc.
+     - stretch
+     - Long Gm and bleed devices, a pole near 200 MHz at the IF nodes and after
+       the followers.
+     - lo_feedthrough (stretch), 8 samples
+   * - R9
+     - The load's channel noise next to R, with the folded front end, gives an
+       estimated 16.3 to 17.5 dB SSB noise figure against 15 dB.
+     - stretch
+     - Raise the front-end gain against R where headroom allows. The figure is
+       reported as an estimate.
+     - noise_figure (stretch)

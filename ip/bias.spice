@@ -1,0 +1,36 @@
+* Ingmix bias bank
+
+.subckt bias VDD VSS IREF ib_rf ib_gm ib_bleed ib_lo ib_buf vsw
+
+* Take the reference current
+XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA diode, long for mirror accuracy
+XCnref IREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, holds the NMOS rail quiet
+
+* Make the PMOS rail
+XMpmaster pref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA into the PMOS diode
+XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ low overdrive, so every output keeps its VDS at ss_cold
+XCpref pref VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to VDD, so a supply tone leaves VSG unchanged
+
+* Source 100 uA into each block
+XMout_rf ib_rf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
+XMout_gm ib_gm pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
+XMout_lo ib_lo pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
+XMout_buf ib_buf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
+
+* Sink 50 uA from the bleed diode
+XMout_bleed ib_bleed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half of XMref
+
+* Replicate the switch for its gate bias
+* vsw is one switch VGS above a resistor drop. The LO swing lifts the quad's
+* source node by most of its peak, so the drop is set low to leave x near 0.4 V.
+XMout_sw vsw pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
+XMreplica vsw vsw rx VSS sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 ad=3.86 as=3.86 pd=27.2 ps=27.2 $ a third of a 40 um switch at 100 uA, same density as 0.3 mA
+XRx rx VSS VSS sky130_fd_pr__res_high_po w=2 l=6.5 $ about 1.3 kOhm, 0.13 V at 100 uA
+XCvsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, filters the switch bias
+* Estimated wire loads
+Cw_iref IREF VSS 20f $ estimated wire load, rail to every NMOS mirror
+Cw_pref pref VSS 20f $ estimated wire load, rail to every PMOS mirror
+Cw_rx rx VSS 5f $ estimated wire load
+Cw_vsw vsw VSS 10f $ estimated wire load, to the LO balun
+
+.ends bias

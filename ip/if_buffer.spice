@@ -1,0 +1,63 @@
+* Ingmix IF buffer
+
+.subckt if_buffer VDD VSS out_p out_n IF_P IF_N ib
+
+* Take the bias current
+XMref ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit of the sink mirror, 100 uA
+XCref ib VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF decoupling of the mirror gate
+
+* Sink the positive follower
+XMsink_p1 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, ten sink 0.92 mA at 0.32 V VDS
+XMsink_p2 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p3 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p4 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p5 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p6 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p7 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p8 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p9 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p10 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+
+* Sink the negative follower
+XMsink_n1 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, ten sink 0.92 mA at 0.32 V VDS
+XMsink_n2 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n3 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n4 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n5 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n6 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n7 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n8 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n9 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n10 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+
+* Bias the follower gates
+* A quarter unit pulls 25 uA through a PMOS mirror into a replica follower
+* standing on Rrep, so the outputs sit near 25 uA times Rrep above VSS.
+XMtap pmir ib VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ quarter unit, 25 uA
+XMpdiode pmir pmir VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for mirror accuracy, wide for headroom
+XMpmirror vgate pmir VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMpdiode
+XCpmir pmir VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF decoupling to VDD
+XMrep vgate vgate vrep VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/40 of a follower at 1/40 of its current
+XRrep vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=13 $ 14 kOhm, 0.35 V of sink headroom
+XCgate vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF decoupling to VSS
+
+* Couple the IF into the followers
+XCc_p gate_p out_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ 6 pF, 2 % loss into the gate and 0.3 MHz high-pass with Rg
+XCc_n gate_n out_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ matched to XCc_p
+XRg_p vgate gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ 100 kOhm gate bias
+XRg_n vgate gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ matched to XRg_p
+
+* Follow the IF
+XMsf_p VDD gate_p IF_P VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm 14 mS at 1 mA, body effect caps A_buf near 0.73
+XMsf_n VDD gate_n IF_N VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMsf_p
+
+* Add estimated wire loads
+Cw_gate_p gate_p VSS 10f $ estimated wire load
+Cw_gate_n gate_n VSS 10f $ estimated wire load
+Cw_vgate vgate VSS 10f $ estimated wire load
+Cw_vrep vrep VSS 5f $ estimated wire load
+Cw_pmir pmir VSS 5f $ estimated wire load
+Cw_if_p IF_P VSS 20f $ estimated wire load, follower to sink
+Cw_if_n IF_N VSS 20f $ estimated wire load, follower to sink
+
+.ends if_buffer

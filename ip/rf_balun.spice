@@ -1,0 +1,62 @@
+* Ingmix RF balun
+.subckt rf_balun VDD VSS RF_IN in_p in_n ib
+
+* Take the bias current in a CS replica
+XMref ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=8.8 l=0.3 ad=2.552 as=2.552 pd=18.18 ps=18.18 $ CS over 18, 2 mA in the CS at its higher VDS
+XCref ib VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF quiets the CS gate bias
+
+* Mirror 100 uA to a PMOS reference
+XMmir pbias ib VSS VSS sky130_fd_pr__nfet_01v8 w=9.4 l=0.3 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 7 % above XMref for its lower VDS, 100 uA
+XMpref1 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ two units take 100 uA, wide for a low VSG at ss_cold
+XMpref2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XCpbias pbias VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF holds pbias to VDD
+XMpcg cg_bias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one unit, 50 uA into the CG replica
+XMpsink sink_bias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one unit, 50 uA into the sink replica
+
+* Bias the CG gate from a replica
+XMcg_rep cg_bias cg_bias rep_source VSS sky130_fd_pr__nfet_01v8 w=2.04 l=0.15 ad=0.592 as=0.592 pd=4.66 ps=4.66 $ CG current density at 50 uA
+XRrep rep_source VSS VSS sky130_fd_pr__res_high_po w=1 l=20.4 $ 7 kOhm puts RF_IN near 0.37 V
+* Decouple the CG gate to VSS
+XCcg_bias1 cg_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7 pF in all holds the CG gate at RF
+XCcg_bias2 cg_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcg_bias3 cg_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcg_bias4 cg_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* Bias the CG source sink
+XMsink_rep sink_bias sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=2.22 l=0.3 ad=0.644 as=0.644 pd=5.02 ps=5.02 $ sink current density at 50 uA
+XCsink_bias sink_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF filters the replica noise
+XMsink1 RF_IN sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ Vdsat near 0.18 V for low gm and noise, 0.17 V of VDS margin at every corner
+XMsink2 RF_IN sink_bias VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Match and amplify in the CG device
+XMcg1 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ five units give gm plus gmb near 21 mS at 2 mA, the 50 ohm match
+XMcg2 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcg3 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcg4 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMcg5 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XRload_p VDD drain_p VSS sky130_fd_pr__res_high_po w=8 l=3.63 $ about 200 ohm, A_b of 2 at in_p after the high-pass and Gm gate load
+
+* Invert in the CS device
+XCcouple cs_gate RF_IN sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, large against the CS input
+XRbias_cs ib cs_gate VSS sky130_fd_pr__res_high_po w=0.5 l=30 $ about 20 kOhm, no load on the input
+XMcs1 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units give gm near 22 mS at 2 mA
+XMcs2 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcs3 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMcs4 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* The CS load is 18 % above the CG load, since the coupling cap and Miller load cost the CS side gain.
+XRload_n VDD drain_n VSS sky130_fd_pr__res_high_po w=8 l=4.5 $ about 235 ohm, CS gain equal to CG gain
+
+* Couple to the Gm gates
+XChp_p in_p drain_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 200 MHz high-pass with the Gm gate bias resistor
+XChp_n in_n drain_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ matches XChp_p
+
+* Add estimated wire load
+Cw_pbias pbias VSS 10f
+Cw_cg_bias cg_bias VSS 10f
+Cw_rep_source rep_source VSS 5f
+Cw_sink_bias sink_bias VSS 10f
+Cw_drain_p drain_p VSS 15f
+Cw_drain_n drain_n VSS 15f
+Cw_cs_gate cs_gate VSS 10f
+.ends rf_balun
+

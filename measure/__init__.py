@@ -1,0 +1,1 @@
+"""Ingmix spectrum measurement."""

@@ -1,0 +1,99 @@
+"""Bench figures from the transient tables that the decks write."""
+
+from pathlib import Path
+
+from .spectrum import MeasureError, available_dbm, db, read_table, tone
+
+RF_HZ = 932e6
+RF2_HZ = 936e6
+LO_HZ = 888e6
+IF_HZ = RF_HZ - LO_HZ
+IF2_HZ = RF2_HZ - LO_HZ
+IM3_LOW_HZ = 2 * RF_HZ - RF2_HZ - LO_HZ
+IM3_HIGH_HZ = 2 * RF2_HZ - RF_HZ - LO_HZ
+SUPPLY_HZ = 40e6
+RANGES = ("high", "low")
+
+# Smallest IM3 product that is read as a product, not numerical noise
+IM3_FLOOR_DB = -140.0
+
+
+def conversion_range(table):
+    """Gain, LO feedthrough and LO gate swing of one range."""
+    signal = tone(table["time"], table["ifd"], IF_HZ)
+    pin = tone(table["time"], table["rf"], RF_HZ)
+    leak = tone(table["time"], table["ifd"], LO_HZ)
+    swing = float(table["lod"].max() - table["lod"].min())
+    return {
+        "gain_db": db(signal / pin),
+        "lo_feedthrough_dbc": db(leak / signal) if leak > 0 else -300.0,
+        "lo_gate_vpp": swing,
+    }
+
+
+def conversion(folder):
+    """Both ranges: gains, their step, and the worse range's feedthrough and LO swing."""
+    results = {}
+    for name in RANGES:
+        table = read_table(Path(folder) / f"conversion_{name}.txt", ["rf", "ifd", "lod"])
+        results[name] = conversion_range(table)
+    high, low = results["high"], results["low"]
+    return {
+        "gain_high_db": high["gain_db"],
+        "gain_low_db": low["gain_db"],
+        "gain_step_db": high["gain_db"] - low["gain_db"],
+        "lo_feedthrough_dbc": max(high["lo_feedthrough_dbc"], low["lo_feedthrough_dbc"]),
+        "lo_gate_vpp": min(high["lo_gate_vpp"], low["lo_gate_vpp"]),
+    }
+
+
+def iip3(table):
+    """IIP3 referred to available source power, the worse of the two IM3 products."""
+    time = table["time"]
+    power_low = available_dbm(tone(time, table["src"], RF_HZ))
+    power_high = available_dbm(tone(time, table["src"], RF2_HZ))
+    fundamental_low = tone(time, table["ifd"], IF_HZ)
+    fundamental_high = tone(time, table["ifd"], IF2_HZ)
+    product_low = tone(time, table["ifd"], IM3_LOW_HZ)
+    product_high = tone(time, table["ifd"], IM3_HIGH_HZ)
+
+    intercepts = []
+    for power, fundamental, product in (
+        (power_low, fundamental_low, product_low),
+        (power_high, fundamental_high, product_high),
+    ):
+        if product <= 0 or db(product / fundamental) < IM3_FLOOR_DB:
+            raise MeasureError("IM3 product lies below the numerical floor, so IIP3 is undecided")
+        intercepts.append(power + db(fundamental / product) / 2.0)
+    return {
+        "iip3_low_dbm": min(intercepts),
+        "im3_lower_dbm": intercepts[0],
+        "im3_upper_dbm": intercepts[1],
+        "tone_dbm": power_low,
+    }
+
+
+def twotone(folder):
+    """Two-tone test in the low range."""
+    table = read_table(Path(folder) / "twotone_low.txt", ["src", "ifd"])
+    return iip3(table)
+
+
+def supply(folder):
+    """Supply tone over differential IF ripple, the worse range."""
+    rejection = {}
+    for name in RANGES:
+        table = read_table(Path(folder) / f"supply_{name}.txt", ["supply", "ifd"])
+        ripple = tone(table["time"], table["ifd"], SUPPLY_HZ)
+        supply_tone = tone(table["time"], table["supply"], SUPPLY_HZ)
+        if supply_tone <= 0:
+            raise MeasureError("no supply tone in the table")
+        rejection[name] = db(supply_tone / ripple) if ripple > 0 else 300.0
+    return {
+        "rejection_db": min(rejection.values()),
+        "rejection_high_db": rejection["high"],
+        "rejection_low_db": rejection["low"],
+    }
+
+
+BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply}

@@ -1,0 +1,14 @@
+# Two-tone table where the upper IM3 product (52 MHz) is the larger
+bench = "twotone"
+step_ps = 100
+window_ns = 250
+
+[tables.twotone_low]
+src = [[932e6, 0.02, 0.0], [936e6, 0.02, 0.0]]
+ifd = [[44e6, 0.03, 0.0], [48e6, 0.03, 0.0], [40e6, 0.00003, 0.0], [52e6, 0.0003, 2.0]]
+
+[expected]
+iip3_low_dbm = -10.0
+im3_lower_dbm = 0.0
+im3_upper_dbm = -10.0
+tone_dbm = -30.0
