@@ -44,6 +44,8 @@ let pole_mhz = pole_hz/1e6
 let peaking_high_db = db(zmax_high/r_eff_ohm)
 echo "r_eff_ohm = $&r_eff_ohm"
 echo "pole_mhz = $&pole_mhz"
+echo "peaking_high_db = $&peaking_high_db"
+set peaking_high = $&peaking_high_db
 
 * Sweep the low range
 alterparam high=0
@@ -55,10 +57,13 @@ meas ac zmax_low max zside
 let peaking_low_db = db(zmax_low/r_eff_low_ohm)
 echo "r_eff_low_ohm = $&r_eff_low_ohm"
 
-* Report the worse range
-let peaking_db = max(peaking_high_db, peaking_low_db)
-echo "peaking_high_db = $&peaking_high_db"
 echo "peaking_low_db = $&peaking_low_db"
+
+* Report the worse range
+let peaking_db = peaking_low_db
+if $peaking_high > peaking_low_db
+  let peaking_db = $peaking_high
+end
 echo "peaking_db = $&peaking_db"
 .endc
 .end

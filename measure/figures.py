@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from .noise import noise
 from .spectrum import MeasureError, available_dbm, db, read_table, tone
 
 RF_HZ = 932e6
@@ -96,4 +97,4 @@ def supply(folder):
     }
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply}
+BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply, "noise": noise}
