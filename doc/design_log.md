@@ -1,0 +1,54 @@
+# Ingmix design log
+
+This log keeps each design failure met while building Ingmix, with its cause and its fix, and the records that the design reviews asked for. Every figure names the run that made it. All figures here come from the schematic (no layout exists yet).
+
+## First cut at the typical corner
+
+### Load VSG at ss_cold
+
+The plan sized the load PMOS for about 0.3 mA at roughly 100 to 130 um of width. The load bench at ss_cold (`scripts/run_block.sh load ss_cold`) gave a VSG of 0.98 V against the 0.95 V budget, because the pfet_01v8 threshold at L = 0.15 um is 0.92 V at ss_cold, not the 0.65 to 0.75 V seen at tt. A longer device does not help, since the threshold rises with L (0.76 V at 0.16 um, 0.90 V at 0.22 um, at tt).
+
+Fix: the load is 320 um wide (ten 32 um instances a side), for a VSG of 0.93 V at ss_cold. Its gm rose to 5.6 mS there, so Cex went from 70 to 90 pF a side to keep gm/(2 pi C) under 10 MHz.
+
+### Low-range peaking of the load
+
+With 10 pF shunt DC blocks the low range showed 0.9 dB of impedance peaking at tt (`scripts/run_block.sh load tt`). The corner of Rsh/2 with its DC block sat near 8 MHz, above the load pole, so the impedance bumped between the two.
+
+Fix: 30 pF DC blocks a side. The worst peaking is now 0.19 dB at ff_hot.
+
+### Switch sizing rule
+
+The plan asked for switches that steer fully with 0.1 V (Vfs = sqrt(2I/beta) at most 0.1 V). At 0.15 mA that needs a gm/Id of about 28, beyond the weak-inversion limit at any width. The quad uses 40 um devices, which steer 85 % of the current at 0.1 V and 94 % at 0.15 V (`scripts/run_block.sh core tt`). The LO chain delivers about 0.55 V peak differential instead, so the rule is not binding.
+
+### Buffer gain margin
+
+With 4 pF input coupling, A_buf read 0.710 at ss_cold (`scripts/run_block.sh if_buffer ss_cold`), because the coupling cap divides against the follower's gate. Fix: 6 pF, for 0.714.
+
+### RF balun bias mirrors
+
+The first PMOS reference mirror of the balun (W = 2 against 4 um at L = 0.15 um) gave 39 uA instead of 50 uA, from narrow-width effects and DIBL at unequal VDS. Fix: the CS device, its reference and the mirror moved to L = 0.3 um with near-equal widths.
+
+### Gm current from its replica
+
+The Gm replica runs at 0.72 V of VDS against 0.28 V on the Gm devices, which left the Gm current 2.5 % low (0.585 mA). Fix: the replica's Rs unit is 4 % longer, which gives 0.600 to 0.603 mA at all three corners (`scripts/run_block.sh gm CORNER`).
+
+### Balun-to-Gm high-pass
+
+The plan's high-pass near 200 MHz was to cost 0.2 dB at 932 MHz. The Gm gates load the coupling cap with 0.38 to 0.44 pF, so a first build with 1.15 pF and 867 ohm lost 2.9 dB at 932 MHz and gave only 9.5 dB of rejection at 40 MHz. Fix: 1 pF with 525 ohm bias resistors, for 14.3 dB at 40 MHz at tt, with the balun loads raised to 200 and 235 ohm so A_b is still 2.0 at the Gm gates. The 932 MHz loss is now 3.4 dB and is made up in the loads. It is not the plan's 0.2 dB, and this is recorded as such.
+
+### LO balun drive imbalance
+
+lo_p and lo_n differ in amplitude (0.545 against 0.646 V peak-to-peak at tt) and their crossings are skewed by 6 to 9.5 degrees (`scripts/run_block.sh lo_balun tt`). The pair is driven from one side with the other gate AC grounded, so the driven device also carries the tail's body-effect and capacitive current. Doubling the pair width reduced the skew from 8.6 to 6.8 degrees at tt. The differential drive is clean (49.6 % duty cycle) and 1.0 to 1.2 V peak-to-peak at every corner, so the imbalance stays as it is.
+
+### Gm in triode at the operating point
+
+The first bias bank set the switch gate bias one replica VGS above 0.13 V, on the reasoning that the LO swing lifts the quad's source node. The headroom run (`make headroom`) then showed the x nodes at 0.18 V at tt with the LO idle, and the Gm devices 35 mV short of saturation. Fix: the replica's resistor went from 1.3 to 2.35 kOhm, so x sits at 0.25 to 0.28 V with the LO idle and every Gm device keeps 54 mV above Vdsat at every corner.
+
+### Range step
+
+The core's first Rd of 720 ohm with its switch gave a Gm step of only 2.3 dB against the Gm block's Rs (`scripts/run_block.sh gm tt`). Fix: Rd halves of 250 ohm, about 550 ohm with the switch, for a 3.0 dB Gm step. The conversion bench then gives a 5.6 dB range step at tt.
+
+### Bench faults
+
+- The load bench first lost its high-range figure when the low-range sweep reset the plot. It now carries the figure in a variable.
+- The noise estimate first read only the resistors' entries, because ngspice names the MOSFET entries with dots. It now reads every device's total and fails when the totals do not add up to the whole output noise.
