@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss_cold ff_hot
 BLOCKS := rf_balun gm lo_balun core load if_buffer bias
 
-.PHONY: all test unit signoff conversion bench blocks headroom lock clean
+.PHONY: all test unit signoff conversion bench blocks headroom compression lock clean
 
 all: test
 
@@ -20,9 +20,9 @@ signoff:
 	@echo "make: signoff run $(CONFIG)"
 	signoff run $(CONFIG)
 
-# Run the conversion bench at one corner
+# Run the conversion bench at one corner, without mismatch samples
 conversion:
-	signoff sim $(CONFIG) conversion --corner $(CORNER)
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
 # Run any bench of the configuration at one corner
 bench:
@@ -35,6 +35,10 @@ blocks:
 # Print VDS minus Vdsat of the signal stack at every corner
 headroom:
 	@for corner in $(CORNERS); do scripts/run_block.sh headroom $$corner || exit 1; done
+
+# Sweep the input level in both ranges, outside CI
+compression:
+	scripts/run_block.sh compression $(CORNER)
 
 # Compare the limits with the locked copy
 lock:

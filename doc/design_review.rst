@@ -82,3 +82,43 @@ First review
      - Raise the front-end gain against R where headroom allows. The figure is
        reported as an estimate.
      - noise_figure (stretch)
+
+Second review
+-------------
+
+A second reading of the plan against the specification found two cases, both
+in the real-number model, which is not built yet. Each rule below is part of the
+model's description in signoff/pending, so the model is built to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The model's supply-to-output coefficient has no source. The planned
+       block runs never drive VDD, and a VDD tone on the nominal netlist gives
+       almost no differential ripple, because both halves are identical. The
+       model would show near-perfect rejection where a mixer that just meets
+       30 dB passes 0.63 mV for a 20 mV tone, and no row would notice.
+     - high
+     - Take the coefficient from VDD-driven block runs with the LO switching
+       and fixed-seed mismatch at each corner, the worst sample in each range,
+       and compare it with the supply bench.
+     - not built yet (model, release three)
+   * - M2
+     - The model's compression curve would come from a DC sweep of the Gm
+       half, which clips only at 0.6 mA. Each switch pair carries 0.3 mA once
+       the bleed sources take their half, so in the high range the pair cuts
+       off near -18.6 dBm at the input, at least 6 dB earlier, and near
+       -15.5 dBm in the low range.
+     - high
+     - Fit the curve from large-signal runs that include the balun, bleed
+       sources, quad, load and buffer, and check it against a whole-chain
+       input level sweep in both ranges.
+     - make compression (whole-chain sweep, recorded in the design log);
+       model not built yet

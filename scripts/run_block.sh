@@ -28,4 +28,4 @@ if grep -qiE "^error|fatal|singular matrix|timestep too small" run.log; then
   grep -iE "^error|fatal|singular matrix|timestep too small" run.log | head >&2
   exit 1
 fi
-grep -E "^[A-Za-z_][A-Za-z0-9_]* = |^headroom " run.log || true
+grep -E "^[A-Za-z_][A-Za-z0-9_]* = |^headroom |^compression " run.log || true

@@ -52,3 +52,33 @@ The core's first Rd of 720 ohm with its switch gave a Gm step of only 2.3 dB aga
 
 - The load bench first lost its high-range figure when the low-range sweep reset the plot. It now carries the figure in a variable.
 - The noise estimate first read only the resistors' entries, because ngspice names the MOSFET entries with dots. It now reads every device's total and fails when the totals do not add up to the whole output noise.
+
+## Headroom record
+
+`make headroom` runs one .op of the whole mixer at each corner, with the LO and RF ports idle in 50 ohm, the high range selected and the IF load in place. It prints VDS minus Vdsat for every device of the signal stack. The table holds its output for the schematic as it stands in this log.
+
+| Device | Role | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| xrf.xmcg1 | balun common-gate | 936 mV | 806 mV | 1114 mV |
+| xrf.xmsink1 | balun source sink | 187 mV | 194 mV | 174 mV |
+| xrf.xmcs1 | balun common-source | 1203 mV | 1042 mV | 1387 mV |
+| xgm.xmgm_p1, xgm.xmgm_n1 | Gm devices | 54 mV | 54 mV | 55 mV |
+| xgm.xmbleed_p1, xgm.xmbleed_n1 | bleed sources | 1357 mV | 1223 mV | 1506 mV |
+| xcore.xmsw_pp, xcore.xmsw_nn | quad switches | 748 mV | 387 mV | 1115 mV |
+| xcore.xmload_p1, xcore.xmload_n1 | active loads | 635 mV | 856 mV | 419 mV |
+| xlo.xmin_a, xlo.xmref_a | LO pair | 1056 mV | 915 mV | 1229 mV |
+| xlo.xmtail1 | LO tail | 163 mV | 159 mV | 159 mV |
+| xlo.xmfollow_p | LO follower | 1098 mV | 1166 mV | 1016 mV |
+| xlo.xmsink_p1 | LO follower sink | 433 mV | 235 mV | 658 mV |
+| xbuf.xmsf_p | IF follower | 1418 mV | 1309 mV | 1548 mV |
+| xbuf.xmsink_p1 | IF follower sink | 155 mV | 129 mV | 168 mV |
+
+| Node | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| out_p, the output common mode | 1.077 V | 0.692 V | 1.458 V |
+| x_p, the quad's source | 0.270 V | 0.251 V | 0.281 V |
+| s_p, the Gm source | 0.115 V | 0.119 V | 0.106 V |
+| lo_p, the switch gate bias | 0.987 V | 1.068 V | 0.907 V |
+| Load VSG | 0.723 V | 0.928 V | 0.522 V |
+
+Every device is in saturation at every corner at the operating point. The Gm devices have the least margin, 54 mV, and their VDS grows with the LO running, because the LO swing lifts the quad's source node. The .op does not show the LO swing itself. The LO block bench (`scripts/run_block.sh lo_balun ss_cold`) shows the LO follower sinks leaving saturation at the bottom of each LO swing at ss_cold, where the follower output reaches 0.06 V. The differential drive at the switch gates still reaches 1.19 V peak-to-peak there.

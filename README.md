@@ -1,0 +1,76 @@
+# Ingmix
+
+Ingmix is a double-balanced Gilbert-cell down-conversion mixer IP for a digital TV tuner on SKY130. It converts the tuner's 932 MHz first IF to a 44 MHz second IF with an 888 MHz LO, from one 1.8 V supply, with two gain ranges selected by a pin. Its PMOS active loads carry a gate-drain resistor R and a MIM capacitor Cex from gate to VDD. At DC each load is 1/gm and holds the output common mode without a loop, and at the IF it is R, which sets the gain.
+
+```
+            +---------+  in_p   +----+  x_p   +--------------------------+  out_p  +-----------+
+RF_IN --+-->|rf_balun |-------->| gm |------->| core: quad, active loads |-------->| if_buffer |--> IF_P
+        |   | CG + CS |-------->|    |------->| R, Cex, range switches,  |-------->| two SFs   |--> IF_N
+      0.3pF +---------+  in_n   +----+  x_n   | RANGE inverters          |  out_n  +-----------+
+     (bench)                      |  s_p,s_n  +--------------------------+
+                                  +---------->   ^ lo_p, lo_n        ^ RANGE
+LO_IN ---->| lo_balun: diff pair, SF outputs, AC coupling |
+IREF ----->| bias: mirror bank and switch-gate replica |--> every block
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout exists yet), at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise, from the run named beside it. `signoff sim` runs are single benches of signoff/ingmix.toml.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Run |
+|---|---|---|---|---|---|
+| Conversion gain, high range | @GH_TT@ dB | @GH_SS@ dB | @GH_FF@ dB | at least 9 dB | conversion |
+| Conversion gain, low range | @GL_TT@ dB | @GL_SS@ dB | @GL_FF@ dB | | conversion |
+| Gain step | @ST_TT@ dB | @ST_SS@ dB | @ST_FF@ dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | @IP_TT@ dBm | @IP_SS@ dBm | @IP_FF@ dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | @SR_TT@ dB | | | at least 30 dB | supply |
+| S11, high range | @SH_TT@ dB | @SH_SS@ dB | @SH_FF@ dB | at most -8 dB | match |
+| S11, low range | @SL_TT@ dB | @SL_SS@ dB | @SL_FF@ dB | at most -8 dB | match |
+| Supply current | @ID_TT@ mA | | | at most 20 mA | current |
+| Load impedance peaking | @PK_TT@ dB | @PK_SS@ dB | @PK_FF@ dB | at most 1 dB | load |
+| SSB noise figure, estimate | @NF_TT@ dB | @NF_SS@ dB | @NF_FF@ dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | @LF_TT@ dBc | | | at most -40 dBc (stretch) | conversion |
+
+@RESULTS_SOURCE@
+
+## Use
+
+Run the conversion bench at the typical corner, which prints the gain in both ranges:
+
+```
+make conversion
+```
+
+Run the tests (the unit tests of the measurement, then the whole sign-off):
+
+```
+make test
+```
+
+`make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner.
+
+## Ports
+
+| Pin | Direction | Level | Note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
+| RF_IN | input | -30 dBm nominal | 50 ohm match by the common-gate device. The pin carries DC, so AC couple the source |
+| LO_IN | input | 0 dBm from 50 ohm | terminated on chip in 50 ohm and AC coupled |
+| IF_P, IF_N | output | 44 MHz | drives 750 ohm differential with 1 pF to VSS on each side |
+| RANGE | input | 1.8 V CMOS | 1 selects the high range |
+| IREF | input | 100 uA sunk into the pin | from the chip's reference |
+
+## Tools
+
+The project needs ngspice, the sky130A kit under `$PDK_ROOT`, python3 with numpy and pytest, and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
+
+## Layout of the project
+
+| Folder | Holds |
+|---|---|
+| ip/ | one hand-written subcircuit a block, and ingmix.spice that wires them |
+| benches/ | the sign-off decks, and blocks/ with each block's own bench |
+| measure/ | the spectrum measurement and noise estimate that the decks' post scripts run |
+| signoff/ | ingmix.toml, the locked limits and the pending list |
+| tests/ | unit tests, cases/ (own inputs) and faults/ (planted faults) |
+| doc/ | the design review and the design log |
