@@ -78,6 +78,11 @@ XRsh_n out_n shunt_n VSS sky130_fd_pr__res_high_po w=1 l=5 $ matched to XRsh_p
 XRhold_a shunt_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm hold to VSS
 XRhold_b shunt_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ matched to XRhold_a
 
+* Roll off the LO at the IF nodes
+* Two caps face opposite ways so each IF node sees the same bottom plate.
+XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, half of a 0.5 pF differential pole cap near 150 MHz
+XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ matches XCpole_a
+
 * Drive the range switches
 XMinv_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size
 XMinv_low_p range_low RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility

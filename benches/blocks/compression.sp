@@ -58,7 +58,7 @@ foreach range 1 0
     let rf_amplitude = 2*sqrt(mean(rfw*cos(2*pi*932e6*span))^2 + mean(rfw*sin(2*pi*932e6*span))^2)
     let available_dbm = 10*log10($peak^2/400/1e-3)
     let gain_db = db(if_amplitude/rf_amplitude)
-    echo "compression high $range available_dbm $&available_dbm gain_db $&gain_db"
+    echo "compression range_high $range available_dbm $&available_dbm gain_db $&gain_db"
   end
 end
 .endc

@@ -48,6 +48,10 @@ The first bias bank set the switch gate bias one replica VGS above 0.13 V, on th
 
 The core's first Rd of 720 ohm with its switch gave a Gm step of only 2.3 dB against the Gm block's Rs (`scripts/run_block.sh gm tt`). Fix: Rd halves of 250 ohm, about 550 ohm with the switch, for a 3.0 dB Gm step. The conversion bench then gives a 5.6 dB range step at tt.
 
+### LO feedthrough with mismatch
+
+The first whole-mixer run of the conversion bench (`signoff sim signoff/ingmix.toml conversion --corner tt`, 8 mismatch samples) gave -54 dBc of LO feedthrough on the nominal netlist but -29.8 dBc on the worst sample, against the -40 dBc stretch row. Mismatch of the two quad tails (Gm and bleed devices) leaves an LO-rate current at the IF nodes, where only the node's own 0.37 pF rolled it off, near 550 MHz. Fix: a 0.5 pF differential cap across out_p and out_n, as two MIM units facing opposite ways, puts the pole near 150 MHz. The same run then gives -41.4 dBc on the worst of the 8 samples. The cost is 0.2 dB of gain at 44 MHz in the high range, and the range step at tt fell from 5.64 to 5.42 dB, because the pole takes less from the low range's lower impedance.
+
 ### Bench faults
 
 - The load bench first lost its high-range figure when the low-range sweep reset the plot. It now carries the figure in a variable.
@@ -82,3 +86,17 @@ The core's first Rd of 720 ohm with its switch gave a Gm step of only 2.3 dB aga
 | Load VSG | 0.723 V | 0.928 V | 0.522 V |
 
 Every device is in saturation at every corner at the operating point. The Gm devices have the least margin, 54 mV, and their VDS grows with the LO running, because the LO swing lifts the quad's source node. The .op does not show the LO swing itself. The LO block bench (`scripts/run_block.sh lo_balun ss_cold`) shows the LO follower sinks leaving saturation at the bottom of each LO swing at ss_cold, where the follower output reaches 0.06 V. The differential drive at the switch gates still reaches 1.19 V peak-to-peak there.
+
+## Compression record
+
+`make compression` sweeps the available RF power at tt in both ranges through the whole chain (transistors, LO running) and prints the conversion gain at each level. The run below was made before the IF pole cap was added, so its small-signal gains are about 0.2 dB above the conversion bench's.
+
+| Available power | High range | Low range |
+|---|---|---|
+| -30 dBm | 14.67 dB | 9.02 dB |
+| -24 dBm | 14.54 dB | 8.94 dB |
+| -20 dBm | 14.28 dB | 8.79 dB |
+| -16 dBm | 13.62 dB | 8.38 dB |
+| -12 dBm | 12.03 dB | 7.35 dB |
+
+The high range compresses by 1 dB near -16 dBm and the low range near -13 dBm. A DC sweep of the Gm half alone would place the clipping of the 0.6 mA Gm current near -12.5 dBm in the high range. Each switch pair carries only the 0.3 mA that the bleed sources leave, so the whole chain compresses about 3.5 dB earlier. The real-number model must take its compression curve from the whole chain for this reason.
