@@ -15,23 +15,23 @@ IREF ----->| bias: mirror bank and switch-gate replica |--> every block
 
 ## Results
 
-Every figure below comes from the schematic (no layout exists yet), at the typical corner (tt, 1.8 V, 27 C) unless a column says otherwise, from the run named beside it. `signoff sim` runs are single benches of signoff/ingmix.toml.
+Every figure below comes from the schematic, because no layout exists yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Conversion gain, high range | @GH_TT@ dB | @GH_SS@ dB | @GH_FF@ dB | at least 9 dB | conversion |
-| Conversion gain, low range | @GL_TT@ dB | @GL_SS@ dB | @GL_FF@ dB | | conversion |
-| Gain step | @ST_TT@ dB | @ST_SS@ dB | @ST_FF@ dB | 4.5 to 7.5 dB | conversion |
-| IIP3, low range | @IP_TT@ dBm | @IP_SS@ dBm | @IP_FF@ dBm | at least -8 dBm | twotone |
-| Supply rejection, worst of 16 samples | @SR_TT@ dB | | | at least 30 dB | supply |
-| S11, high range | @SH_TT@ dB | @SH_SS@ dB | @SH_FF@ dB | at most -8 dB | match |
-| S11, low range | @SL_TT@ dB | @SL_SS@ dB | @SL_FF@ dB | at most -8 dB | match |
-| Supply current | @ID_TT@ mA | | | at most 20 mA | current |
-| Load impedance peaking | @PK_TT@ dB | @PK_SS@ dB | @PK_FF@ dB | at most 1 dB | load |
-| SSB noise figure, estimate | @NF_TT@ dB | @NF_SS@ dB | @NF_FF@ dB | at most 15 dB (stretch) | noise |
-| LO feedthrough, worst of 8 samples | @LF_TT@ dBc | | | at most -40 dBc (stretch) | conversion |
+| Conversion gain, high range | 14.5 dB | 17.1 dB | 11.8 dB | at least 9 dB | conversion |
+| Conversion gain, low range | 9.1 dB | 11.6 dB | 6.7 dB | | conversion |
+| Gain step | 5.4 dB | 5.6 dB | 5.1 dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | -4.7 dBm | -6.0 dBm | -3.8 dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | 49.2 dB | | | at least 30 dB | supply |
+| S11, high range | -15.6 dB | -15.4 dB | -15.7 dB | at most -8 dB | match |
+| S11, low range | -15.6 dB | -15.5 dB | -15.8 dB | at most -8 dB | match |
+| Supply current | 11.4 mA | | | at most 20 mA | current |
+| Load impedance peaking | 0.23 dB | 0.37 dB | 0.27 dB | at most 1 dB | load |
+| SSB noise figure, estimate | 15.7 dB | 14.8 dB | 16.7 dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | -41.4 dBc | | | at most -40 dBc (stretch) | conversion |
 
-@RESULTS_SOURCE@
+The figures come from one whole `signoff run signoff/ingmix.toml` (the CI run of this version), whose verdict is SIGNOFF OPEN. Every binding row is met on the schematic at every corner. The row left open is the real-number model's agreement, because the model is not built yet. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot. The conversion gain row asks for an extracted core, and the core has no layout yet, so the schematic stands in.
 
 ## Use
 

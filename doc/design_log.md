@@ -100,3 +100,17 @@ Every device is in saturation at every corner at the operating point. The Gm dev
 | -12 dBm | 12.03 dB | 7.35 dB |
 
 The high range compresses by 1 dB near -16 dBm and the low range near -13 dBm. A DC sweep of the Gm half alone would place the clipping of the 0.6 mA Gm current near -12.5 dBm in the high range. Each switch pair carries only the 0.3 mA that the bleed sources leave, so the whole chain compresses about 3.5 dB earlier. The real-number model must take its compression curve from the whole chain for this reason.
+
+## CPU time record
+
+Each run below is one ngspice process on one thread, from the whole `signoff run signoff/ingmix.toml` that CI made on a clean clone of this version. The times are the wall time of each run folder (deck written to log closed), with eight runs at a time on eight cores, so each is close to its CPU time. They include about 10 s of model loading.
+
+| Bench | Runs | Transients a run | Longest run | Mean run |
+|---|---|---|---|---|
+| conversion | 11 (3 corners, 8 samples) | 2 of 600 ns | 140 s | 121 s |
+| supply | 16 (samples) | 2 of 600 ns | 117 s | 108 s |
+| twotone | 3 | 1 of 600 ns | 56 s | 55 s |
+| current | 1 | 1 of 350 ns | 36 s | 36 s |
+| match, load, noise | 3 each | none | 1 s | 1 s |
+
+Every 600 ns transient takes about 50 to 65 s, within the 90 s budget. The whole CI run, with the package installs, the unit tests, the sign-off and its planted fault, took 581 s of wall time on eight cores.
