@@ -27,7 +27,7 @@ def conversion_range(table):
     swing = float(table["lod"].max() - table["lod"].min())
     return {
         "gain_db": db(signal / pin),
-        "lo_feedthrough_dbc": db(leak / signal) if leak > 0 else -300.0,
+        "lo_feedthrough_dbc": db(leak / signal),
         "lo_gate_vpp": swing,
     }
 
@@ -86,10 +86,9 @@ def supply(folder):
     for name in RANGES:
         table = read_table(Path(folder) / f"supply_{name}.txt", ["supply", "ifd"])
         ripple = tone(table["time"], table["ifd"], SUPPLY_HZ)
-        supply_tone = tone(table["time"], table["supply"], SUPPLY_HZ)
-        if supply_tone <= 0:
-            raise MeasureError("no supply tone in the table")
-        rejection[name] = db(supply_tone / ripple) if ripple > 0 else 300.0
+        if ripple <= 0:
+            raise MeasureError("no ripple at all at the IF, so the rejection is undecided")
+        rejection[name] = db(tone(table["time"], table["supply"], SUPPLY_HZ) / ripple)
     return {
         "rejection_db": min(rejection.values()),
         "rejection_high_db": rejection["high"],
