@@ -21,8 +21,8 @@ XMout_buf ib_buf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5
 XMout_bleed ib_bleed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half of XMref
 
 * Replicate the switch for its gate bias
-* vsw is one switch VGS above a resistor drop. The LO swing lifts the quad's
-* source node by most of its peak, so the drop is set low to leave x near 0.4 V.
+* vsw is one switch VGS above a resistor drop, which holds x near 0.27 V with
+* the LO idle. The LO swing lifts x further while the mixer runs.
 XMout_sw vsw pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
 XMreplica vsw vsw rx VSS sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 ad=3.86 as=3.86 pd=27.2 ps=27.2 $ a third of a 40 um switch at 100 uA, same density as 0.3 mA
 XRx rx VSS VSS sky130_fd_pr__res_high_po w=2 l=13.4 $ about 2.35 kOhm, 0.23 V at 100 uA

@@ -41,17 +41,13 @@ def test_missing_table_fails(tmp_path):
         noise.noise(tmp_path)
 
 
-def test_garbled_line_fails(tmp_path):
+@pytest.mark.parametrize("table, line, message", [
+    ("noise_if.txt", "onoise_rbroken = 1.0e-0x9", "not a number"),
+    ("noise_rf.txt", "onoise_rstray = 5.0e-09", "do not add up"),
+])
+def test_bad_entry_fails(table, line, message, tmp_path):
     copy_tables(tmp_path)
-    with open(tmp_path / "noise_if.txt", "a") as table:
-        table.write("onoise_rbroken = 1.0e-0x9\n")
-    with pytest.raises(MeasureError, match="not a number"):
-        noise.noise(tmp_path)
-
-
-def test_unbalanced_totals_fail(tmp_path):
-    copy_tables(tmp_path)
-    with open(tmp_path / "noise_rf.txt", "a") as table:
-        table.write("onoise_rstray = 5.0e-09\n")
-    with pytest.raises(MeasureError, match="do not add up"):
+    with open(tmp_path / table, "a") as handle:
+        handle.write(line + "\n")
+    with pytest.raises(MeasureError, match=message):
         noise.noise(tmp_path)
