@@ -113,4 +113,4 @@ Each run below is one ngspice process on one thread, from the whole `signoff run
 | current | 1 | 1 of 350 ns | 36 s | 36 s |
 | match, load, noise | 3 each | none | 1 s | 1 s |
 
-Every 600 ns transient takes about 50 to 65 s, within the 90 s budget. The whole CI run, with the package installs, the unit tests, the sign-off and its planted fault, took 581 s of wall time on eight cores. The last CI run, on a clean clone after the last change to the measurement, took 558 s.
+Every 600 ns transient takes about 50 to 65 s, within the 90 s budget. The whole CI run, with the package installs, the unit tests, the sign-off and its planted fault, took 581 s of wall time on eight cores. The last CI run, on a clean clone of the final version, took 521 s.
