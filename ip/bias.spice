@@ -25,7 +25,7 @@ XMout_bleed ib_bleed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.4
 * the LO idle. The LO swing lifts x further while the mixer runs.
 XMout_sw vsw pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
 XMreplica vsw vsw rx VSS sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 ad=3.86 as=3.86 pd=27.2 ps=27.2 $ a third of a 40 um switch at 100 uA, same density as 0.3 mA
-XRx rx VSS VSS sky130_fd_pr__res_high_po w=2 l=13.4 $ about 2.35 kOhm, 0.23 V at 100 uA
+XRx rx VSS VSS sky130_fd_pr__res_high_po w=2.85 l=19.6 $ 2.38 kOhm, about 0.24 V at 100 uA
 XCvsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, filters the switch bias
 * Estimated wire loads
 Cw_iref IREF VSS 20f $ estimated wire load, rail to every NMOS mirror

@@ -4,7 +4,7 @@
 * Bias the Gm gates from a replica
 XMrep ibg ibg source_rep VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one Gm unit, 100 uA gives 0.6 mA in six
 * The replica resistor is 4 % above an Rs unit to offset the higher VDS of the replica.
-XRs_rep source_rep VSS VSS sky130_fd_pr__res_high_po w=2 l=6.45 $ six times Rs
+XRs_rep source_rep VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.7 $ six times Rs
 * Decouple the gate bias to VSS
 XCgate1 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 29 pF in all, holds the gate common mode at 40 MHz
 XCgate2 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -23,8 +23,8 @@ XCgate14 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCgate15 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCgate16 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Feed the Gm gates
-XRb_p ibg in_p VSS sky130_fd_pr__res_high_po w=2 l=2 $ about 525 ohm, 200 MHz high-pass with the balun coupling cap
-XRb_n ibg in_n VSS sky130_fd_pr__res_high_po w=2 l=2 $ matches XRb_p
+XRb_p ibg in_p VSS sky130_fd_pr__res_high_po w=2.85 l=3.35 $ about 525 ohm, 200 MHz high-pass with the balun coupling cap
+XRb_n ibg in_n VSS sky130_fd_pr__res_high_po w=2.85 l=3.35 $ matches XRb_p
 
 * Transconduct each side
 XMgm_p1 x_p in_p s_p VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id near 16 at 0.1 mA a unit, L long for matching
@@ -39,18 +39,18 @@ XMgm_n3 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=8
 XMgm_n4 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgm_n5 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgm_n6 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRs_p1 s_p VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15 $ six in parallel give Rs of 200 ohm
-XRs_p2 s_p VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_p3 s_p VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_p4 s_p VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_p5 s_p VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_p6 s_p VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_n1 s_n VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15 $ six in parallel give Rs of 200 ohm
-XRs_n2 s_n VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_n3 s_n VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_n4 s_n VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_n5 s_n VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
-XRs_n6 s_n VSS VSS sky130_fd_pr__res_high_po w=2 l=6.15
+XRs_p1 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27 $ six in parallel give Rs of 200 ohm
+XRs_p2 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_p3 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_p4 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_p5 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_p6 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_n1 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27 $ six in parallel give Rs of 200 ohm
+XRs_n2 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_n3 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_n4 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_n5 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
+XRs_n6 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 
 * Mirror the bleed currents from VDD
 XMbleed_ref ibb ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA diode, wide for a VSG near 1.3 V at ss_cold

@@ -15,7 +15,7 @@ XMpsink sink_bias pbias VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6
 
 * Bias the CG gate from a replica
 XMcg_rep cg_bias cg_bias rep_source VSS sky130_fd_pr__nfet_01v8 w=2.04 l=0.15 ad=0.592 as=0.592 pd=4.66 ps=4.66 $ CG current density at 50 uA
-XRrep rep_source VSS VSS sky130_fd_pr__res_high_po w=1 l=20.4 $ 7 kOhm puts RF_IN near 0.37 V
+XRrep rep_source VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29.21 $ 7 kOhm puts RF_IN near 0.37 V
 * Decouple the CG gate to VSS
 XCcg_bias1 cg_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7 pF in all holds the CG gate at RF
 XCcg_bias2 cg_bias VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -34,17 +34,17 @@ XMcg2 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4
 XMcg3 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMcg4 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMcg5 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XRload_p VDD drain_p VSS sky130_fd_pr__res_high_po w=8 l=3.63 $ about 200 ohm, A_b of 2 at in_p after the high-pass and Gm gate load
+XRload_p VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ about 200 ohm, A_b of 2 at in_p after the high-pass and Gm gate load
 
 * Invert in the CS device
 XCcouple cs_gate RF_IN sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, large against the CS input
-XRbias_cs ib cs_gate VSS sky130_fd_pr__res_high_po w=0.5 l=30 $ about 20 kOhm, no load on the input
+XRbias_cs ib cs_gate VSS sky130_fd_pr__res_high_po w=0.69 l=42.89 $ about 20 kOhm, no load on the input
 XMcs1 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units give gm near 22 mS at 2 mA
 XMcs2 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcs3 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcs4 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * The CS load is 18 % above the CG load, since the coupling cap and Miller load cost the CS side gain.
-XRload_n VDD drain_n VSS sky130_fd_pr__res_high_po w=8 l=4.5 $ about 235 ohm, CS gain equal to CG gain
+XRload_n VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=2.86 $ about 235 ohm, CS gain equal to CG gain
 
 * Couple to the Gm gates
 XChp_p in_p drain_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 200 MHz high-pass with the Gm gate bias resistor

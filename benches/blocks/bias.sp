@@ -1,7 +1,6 @@
 * Bias bank block bench
-.include corner.spice
-.include @ROOT@/ip/bias.spice
 
+* Feed supply and reference
 vvdd vdd 0 dc {vdd}
 iiref 0 iref dc 100u
 

@@ -1,12 +1,5 @@
 * Ingmix gain compression against input level
-.include corner.spice
-.include @ROOT@/ip/bias.spice
-.include @ROOT@/ip/rf_balun.spice
-.include @ROOT@/ip/gm.spice
-.include @ROOT@/ip/lo_balun.spice
-.include @ROOT@/ip/core.spice
-.include @ROOT@/ip/if_buffer.spice
-.include @ROOT@/ip/ingmix.spice
+.include $ROOT/ip/ingmix.spice
 
 * Supply and reference
 vvdd vdd 0 dc {vdd}
@@ -40,11 +33,17 @@ set num_threads=1
 save rf_in if_p if_n
 
 * Sweep the level in each range
-* Open-circuit peaks of 20, 40, 63, 100 and 159 mV are -30, -24, -20, -16 and -12 dBm available.
-foreach range 1 0
-  alterparam high=$range
-  foreach peak 0.02 0.0399 0.0632 0.1002 0.1589
-    alterparam rf_peak=$peak
+* A level of 30 is -30 dBm available, an open-circuit peak of 20 mV from
+* 50 ohm. Each figure is named by range and level, gain_high_m30dbm_db.
+foreach select 1 0
+  alterparam high=$select
+  set range = low
+  if $select = 1
+    set range = high
+  end
+  foreach level 30 24 20 16 12
+    let peak = sqrt(0.4*10^(-$level/10))
+    alterparam rf_peak=$&peak
     reset
     tran 10p 600n 350n
     linearize rf_in if_p if_n
@@ -56,9 +55,8 @@ foreach range 1 0
     let rfw = v(rf_in)[0,last]
     let if_amplitude = 2*sqrt(mean(ifw*cos(2*pi*44e6*span))^2 + mean(ifw*sin(2*pi*44e6*span))^2)
     let rf_amplitude = 2*sqrt(mean(rfw*cos(2*pi*932e6*span))^2 + mean(rfw*sin(2*pi*932e6*span))^2)
-    let available_dbm = 10*log10($peak^2/400/1e-3)
     let gain_db = db(if_amplitude/rf_amplitude)
-    echo "compression range_high $range available_dbm $&available_dbm gain_db $&gain_db"
+    echo "gain_{$range}_m{$level}dbm_db = $&gain_db"
   end
 end
 .endc

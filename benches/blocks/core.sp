@@ -1,7 +1,4 @@
 * Gilbert core bench
-.include corner.spice
-.include @ROOT@/ip/core.spice
-.include @ROOT@/ip/if_buffer.spice
 
 * Feed supply and range
 Vdd vdd 0 {vdd}
@@ -28,6 +25,7 @@ Cload_n if_n 0 1p
 
 .control
 set num_threads=1
+* Probe nets only, so the same deck runs on the core's extraction
 save v(out_p) v(out_n) v(if_p) v(if_n) v(x_p) v(x_n) v(vdd) v(s_p) v(s_n) i(vs_p)
 
 * Check the operating point

@@ -1,6 +1,4 @@
 * Gm block bench
-.include corner.spice
-.include @ROOT@/ip/gm.spice
 
 * Select the range, 1 for high
 .param range_high=1

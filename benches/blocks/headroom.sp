@@ -1,12 +1,5 @@
 * Ingmix headroom of the signal stack
-.include corner.spice
-.include @ROOT@/ip/bias.spice
-.include @ROOT@/ip/rf_balun.spice
-.include @ROOT@/ip/gm.spice
-.include @ROOT@/ip/lo_balun.spice
-.include @ROOT@/ip/core.spice
-.include @ROOT@/ip/if_buffer.spice
-.include @ROOT@/ip/ingmix.spice
+.include $ROOT/ip/ingmix.spice
 
 * Supply and reference
 vvdd vdd 0 dc {vdd}
@@ -30,20 +23,46 @@ set num_threads=1
 op
 
 * Print VDS minus Vdsat of each NMOS in the stack
-foreach device xrf.xmcg1 xrf.xmsink1 xrf.xmcs1 xgm.xmgm_p1 xgm.xmgm_n1 xcore.xmsw_pp xcore.xmsw_nn xlo.xmin_a xlo.xmref_a xlo.xmtail1 xlo.xmfollow_p xlo.xmsink_p1 xbuf.xmsf_p xbuf.xmsink_p1
-  let vds = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]
-  let vdsat = @m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin = vds - vdsat
-  echo "headroom {$device} vds $&vds vdsat $&vdsat margin $&margin"
-end
+* The core's devices are probed by name, so this deck needs --schematic
+* once the core is drawn (an extraction renumbers its devices).
+let margin_xrf_xmcg1_mv = 1000*(@m.xdut.xrf.xmcg1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xrf.xmcg1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xrf_xmcg1_mv = $&margin_xrf_xmcg1_mv"
+let margin_xrf_xmsink1_mv = 1000*(@m.xdut.xrf.xmsink1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xrf.xmsink1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xrf_xmsink1_mv = $&margin_xrf_xmsink1_mv"
+let margin_xrf_xmcs1_mv = 1000*(@m.xdut.xrf.xmcs1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xrf.xmcs1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xrf_xmcs1_mv = $&margin_xrf_xmcs1_mv"
+let margin_xgm_xmgm_p1_mv = 1000*(@m.xdut.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xgm_xmgm_p1_mv = $&margin_xgm_xmgm_p1_mv"
+let margin_xgm_xmgm_n1_mv = 1000*(@m.xdut.xgm.xmgm_n1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xgm.xmgm_n1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xgm_xmgm_n1_mv = $&margin_xgm_xmgm_n1_mv"
+let margin_xcore_xmsw_pp_mv = 1000*(@m.xdut.xcore.xmsw_pp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsw_pp.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xcore_xmsw_pp_mv = $&margin_xcore_xmsw_pp_mv"
+let margin_xcore_xmsw_nn_mv = 1000*(@m.xdut.xcore.xmsw_nn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xmsw_nn.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xcore_xmsw_nn_mv = $&margin_xcore_xmsw_nn_mv"
+let margin_xlo_xmin_a_mv = 1000*(@m.xdut.xlo.xmin_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmin_a.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xlo_xmin_a_mv = $&margin_xlo_xmin_a_mv"
+let margin_xlo_xmref_a_mv = 1000*(@m.xdut.xlo.xmref_a.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmref_a.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xlo_xmref_a_mv = $&margin_xlo_xmref_a_mv"
+let margin_xlo_xmtail1_mv = 1000*(@m.xdut.xlo.xmtail1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmtail1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xlo_xmtail1_mv = $&margin_xlo_xmtail1_mv"
+let margin_xlo_xmfollow_p_mv = 1000*(@m.xdut.xlo.xmfollow_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmfollow_p.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xlo_xmfollow_p_mv = $&margin_xlo_xmfollow_p_mv"
+let margin_xlo_xmsink_p1_mv = 1000*(@m.xdut.xlo.xmsink_p1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmsink_p1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xlo_xmsink_p1_mv = $&margin_xlo_xmsink_p1_mv"
+let margin_xbuf_xmsf_p_mv = 1000*(@m.xdut.xbuf.xmsf_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbuf.xmsf_p.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xbuf_xmsf_p_mv = $&margin_xbuf_xmsf_p_mv"
+let margin_xbuf_xmsink_p1_mv = 1000*(@m.xdut.xbuf.xmsink_p1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xbuf.xmsink_p1.msky130_fd_pr__nfet_01v8[vdsat])
+echo "margin_xbuf_xmsink_p1_mv = $&margin_xbuf_xmsink_p1_mv"
 
-* Print VDS minus Vdsat of each PMOS in the stack
-foreach device xgm.xmbleed_p1 xgm.xmbleed_n1 xcore.xmload_p1 xcore.xmload_n1
-  let vds = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vds])
-  let vdsat = abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8[vdsat])
-  let margin = vds - vdsat
-  echo "headroom {$device} vds $&vds vdsat $&vdsat margin $&margin"
-end
+* Print VSD minus |Vdsat| of each PMOS in the stack
+let margin_xgm_xmbleed_p1_mv = 1000*(abs(@m.xdut.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xgm_xmbleed_p1_mv = $&margin_xgm_xmbleed_p1_mv"
+let margin_xgm_xmbleed_n1_mv = 1000*(abs(@m.xdut.xgm.xmbleed_n1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleed_n1.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xgm_xmbleed_n1_mv = $&margin_xgm_xmbleed_n1_mv"
+let margin_xcore_xmload_p1_mv = 1000*(abs(@m.xdut.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xcore_xmload_p1_mv = $&margin_xcore_xmload_p1_mv"
+let margin_xcore_xmload_n1_mv = 1000*(abs(@m.xdut.xcore.xmload_n1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmload_n1.msky130_fd_pr__pfet_01v8[vdsat]))
+echo "margin_xcore_xmload_n1_mv = $&margin_xcore_xmload_n1_mv"
 
 * Print the stack nodes
 let out_cm = v(xdut.out_p)

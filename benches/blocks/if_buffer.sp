@@ -1,6 +1,4 @@
 * IF buffer bench
-.include corner.spice
-.include @ROOT@/ip/if_buffer.spice
 
 * Feed supply and bias
 Vdd vdd 0 {vdd}

@@ -1,6 +1,4 @@
 * LO balun block bench
-.include corner.spice
-.include @ROOT@/ip/lo_balun.spice
 
 * Stand in for the supply and bias block
 Vdd vdd 0 {vdd}
@@ -53,20 +51,22 @@ let s11_lo_db = db(gamma)
 echo "s11_lo_db = $&s11_lo_db"
 
 * Run the LO
-tran 5p 40n 0 5p
+* Only the last 10 ns are kept, so the peaks are plain vector maxima and
+* minima, and the figures stay few enough for signoff sim to print them all.
+tran 5p 40n 30n 5p
 let vdiff = v(lo_p) - v(lo_n)
-meas tran diff_max max vdiff from=30n to=40n
-meas tran diff_min min vdiff from=30n to=40n
+let diff_max = vecmax(vdiff)
+let diff_min = vecmin(vdiff)
 meas tran lo_gate_dc avg v(lo_p) from=30n to=39.009009n
 meas tran lo_n_dc avg v(lo_n) from=30n to=39.009009n
-meas tran lo_p_max max v(lo_p) from=30n to=40n
-meas tran lo_p_min min v(lo_p) from=30n to=40n
-meas tran lo_n_max max v(lo_n) from=30n to=40n
-meas tran lo_n_min min v(lo_n) from=30n to=40n
+let lo_p_max = vecmax(v(lo_p))
+let lo_p_min = vecmin(v(lo_p))
+let lo_n_max = vecmax(v(lo_n))
+let lo_n_min = vecmin(v(lo_n))
 meas tran idd_avg avg vdd#branch from=30n to=39.009009n
 meas tran follow_avg avg v(xbalun.follow_p) from=30n to=39.009009n
-meas tran follow_max max v(xbalun.follow_p) from=30n to=40n
-meas tran follow_min min v(xbalun.follow_p) from=30n to=40n
+let follow_max = vecmax(v(xbalun.follow_p))
+let follow_min = vecmin(v(xbalun.follow_p))
 let lo_gate_vpp = diff_max - diff_min
 let lo_gate_vpk = (diff_max - diff_min)/2
 let lo_p_vpp = lo_p_max - lo_p_min

@@ -1,7 +1,4 @@
 * Active load impedance bench
-.include corner.spice
-.include @ROOT@/ip/core.spice
-.include @ROOT@/ip/if_buffer.spice
 
 * Feed supply and range
 Vdd vdd 0 {vdd}
@@ -31,30 +28,20 @@ Cload_n if_n 0 1p
 
 .control
 set num_threads=1
-save v(out_p) v(out_n) v(vdd) @m.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p2.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p2.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p3.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p3.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p4.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p4.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p5.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p5.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p6.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p6.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p7.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p7.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p8.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p8.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p9.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p9.msky130_fd_pr__pfet_01v8[cgs] @m.xcore.xmload_p10.msky130_fd_pr__pfet_01v8[gm] @m.xcore.xmload_p10.msky130_fd_pr__pfet_01v8[cgs] @c.xcore.xcex_p1.c1[capacitance]
+* Probe nets only, so the same deck runs on the core's extraction
+save v(out_p) v(out_n) v(vdd)
 
 * Check the operating point
 op
 let load_vsg_v = v(vdd)-v(out_p)
 echo "load_vsg_v = $&load_vsg_v"
 
-* Estimate the pole from gm and Cex
-let load_gm = @m.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p2.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p3.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p4.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p5.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p6.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p7.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p8.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p9.msky130_fd_pr__pfet_01v8[gm] + @m.xcore.xmload_p10.msky130_fd_pr__pfet_01v8[gm]
-let load_cgs = @m.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p2.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p3.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p4.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p5.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p6.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p7.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p8.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p9.msky130_fd_pr__pfet_01v8[cgs] + @m.xcore.xmload_p10.msky130_fd_pr__pfet_01v8[cgs]
-let cex = 9*@c.xcore.xcex_p1.c1[capacitance]
-let pole_gm_mhz = load_gm/(2*pi*(cex+load_cgs))/1e6
-let load_gm_ms = load_gm*1000
-let cex_pf = cex*1e12
-echo "load_gm_ms = $&load_gm_ms"
-echo "cex_pf = $&cex_pf"
-echo "pole_gm_mhz = $&pole_gm_mhz"
-let vsupply = v(vdd)
-set vsupply = "$&vsupply"
-
 * Sweep the high range
 * pole_mhz is where the per-side impedance has risen to its 44 MHz value
 * over sqrt(2). With ro across the load this pole is near
-* (gm+1/ro)/(2 pi Cex (1+R/ro)), about half of pole_gm_mhz.
+* (gm+1/ro)/(2 pi Cex (1+R/ro)), about half of gm/(2 pi Cex).
+* load_g_dc_ms is the side's conductance at 100 kHz, where Cex is still
+* nearly open, so it stands in for the load's gm plus its output conductance.
 ac dec 100 100k 3g
 let zside = mag(v(out_p)-v(out_n))/2
 meas ac z_dc find zside at=100k
@@ -66,7 +53,9 @@ meas ac z_top find zside at=3e9
 let c_out_ff = 1e15/(2*pi*3e9*z_top)
 let pole_mhz = pole_hz/1e6
 let peak_high_db = max(0, 20*log10(z_max/r_eff_ohm))
+let load_g_dc_ms = 1000/z_dc
 echo "z_dc_ohm = $&z_dc"
+echo "load_g_dc_ms = $&load_g_dc_ms"
 echo "r_eff_ohm = $&r_eff_ohm"
 echo "pole_mhz = $&pole_mhz"
 echo "peak_high_db = $&peak_high_db"

@@ -1,7 +1,4 @@
 * RF balun bench with the Gm block as its load
-.include corner.spice
-.include @ROOT@/ip/rf_balun.spice
-.include @ROOT@/ip/gm.spice
 
 * Select the range, 1 for high
 .param range_high=1
