@@ -2,43 +2,74 @@
 
 CONFIG := signoff/ingmix.toml
 CORNER ?= tt
-CORNERS := tt ss_cold ff_hot
-BLOCKS := rf_balun gm lo_balun core load if_buffer bias
+CORNERS := tt,ss_cold,ff_hot
+BLOCKS := block_rf_balun block_gm block_lo_balun block_core block_load block_if_buffer block_bias
+CROSSINGS_CONFIG := crossings/ingmix.toml
+CROSSINGS := ss_hot_lowvdd ff_hot_lowvdd ff_cold_highvdd
+# The layout scripts need the klayout Python package
+PYTHON ?= python3
 
-.PHONY: all test unit signoff conversion bench blocks headroom compression lock clean
+.PHONY: all test unit layout plots signoff conversion bench blocks headroom compression crossings lock clean
 
 all: test
 
-# Run the unit tests, then every sign-off check
-test: unit signoff
+# Run the unit tests, draw the core, then every sign-off check
+test: unit layout signoff
 
 unit:
 	@echo "make: unit tests of the measurement"
 	python3 -m pytest -v tests
 
-signoff:
+# Draw the core from ip/core.spice into build/gds/core.gds
+layout:
+	@echo "make: drawing the core"
+	$(PYTHON) layout/core.py
+
+# Render the core's layout for the docs
+plots: layout
+	@echo "make: plotting the layout"
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
+
+# Sign off the drawn core, then the whole mixer on its extraction
+signoff: layout
+	@echo "make: signoff run signoff/core.toml"
+	signoff run signoff/core.toml
 	@echo "make: signoff run $(CONFIG)"
 	signoff run $(CONFIG)
 
 # Run the conversion bench at one corner, without mismatch samples
-conversion:
+conversion: layout
 	signoff sim $(CONFIG) conversion --corner $(CORNER) --samples 0
 
 # Run any bench of the configuration at one corner
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Run every block bench at one corner
-blocks:
-	@for block in $(BLOCKS); do scripts/run_block.sh $$block $(CORNER) || exit 1; done
+# Run every block bench at one corner, one simulation at a time
+# The block benches are [[bench]] entries that no row reads, so signoff run
+# skips them.
+blocks: layout
+	@echo "make: block benches at $(CORNER)"
+	signoff sim $(CONFIG) $(BLOCKS) --corner $(CORNER) --samples 0 -j 1 --out build/blocks/$(CORNER)
 
 # Print VDS minus Vdsat of the signal stack at every corner
+# The bench probes devices by name, and an extraction renumbers them, so it
+# always simulates the schematics.
 headroom:
-	@for corner in $(CORNERS); do scripts/run_block.sh headroom $$corner || exit 1; done
+	@echo "make: headroom at $(CORNERS)"
+	signoff sim $(CONFIG) headroom --corner $(CORNERS) --samples 0 --schematic -j 1 --out build/headroom
 
 # Sweep the input level in both ranges, outside CI
-compression:
-	scripts/run_block.sh compression $(CORNER)
+compression: layout
+	signoff sim $(CONFIG) compression --corner $(CORNER) --samples 0 --out build/compression/$(CORNER)
+
+# Run the conversion bench at the crossings that the locked corners miss
+# The crossings are corners of crossings/ingmix.toml, outside CI.
+crossings: layout
+	@for corner in $(CROSSINGS); do \
+	  echo "make: conversion at $$corner"; \
+	  signoff sim $(CROSSINGS_CONFIG) conversion --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
 
 # Compare the limits with the locked copy
 lock:

@@ -122,3 +122,87 @@ model's description in signoff/pending, so the model is built to it.
        input level sweep in both ranges.
      - make compression (whole-chain sweep, recorded in the design log);
        model not built yet
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed against the drawing that release two would
+make. Each case below names the run or test that shows its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The core's Cex and Csh units were 70.5 um on a side. The kit's MIM
+       generator draws at most 30 um, and the periphery rules bound a MIM's
+       aspect ratio and area (capm.6, capm.12) with values that neither deck
+       of signoff checks.
+     - high
+     - Every MIM of the core is a 30 um unit, each its own instance: 50 units
+       of 1.82 pF a side for Cex and 16 a side for Csh, with the two sides'
+       Cex in one common-centroid array. The other blocks' MIM above 30 um
+       are listed in the design log for when they are drawn.
+     - drc and lvs of signoff/core.toml; the load rows at ss_cold and ff_hot
+       in the design log
+   * - L2
+     - Every resistor of the IP used a width that the kit's generator does
+       not offer, and Magic reports a length that differs from the drawn one.
+     - high
+     - Every res_high_po of the IP is at 0.35, 0.69, 1.41, 2.85 or 5.73 um
+       with its length solved for the same resistance at tt (Rdeg was then
+       lowered on purpose, see L3). One resistor of each width was extracted
+       first. LVS matches when Magic's generator is given the schematic's l.
+     - lvs of signoff/core.toml; the block benches before and after, in the
+       design log
+   * - L3
+     - The gain step was 5.12 dB at ff_hot against a 4.5 dB floor, and the
+       drawn Csh arrays add bottom-plate capacitance behind Rsh, which takes
+       gain from the high range only.
+     - medium
+     - Rdeg lowered to 165 ohm a half, for a schematic step of 5.7 to 6.3 dB.
+       No shape below third metal lies under any MIM unit, which the layout
+       script asserts.
+     - gain_step on the extracted core at every corner
+   * - L4
+     - The extracted core and the model bench could take CI past 2.5
+       CPU-hours, 75 minutes or more on 2 cores.
+     - high
+     - One extracted conversion run was timed before the rest of the work
+       (177 s against 98 s on the schematic). CI prints its summed CPU time,
+       which the design log records with the wall time.
+     - CI's CPU time record in the design log
+   * - L5
+     - A command bench can't pick the worst mismatch sample at ss_cold and
+       ff_hot, because samples exist only at the typical corner.
+     - high (model)
+     - Release three: the model bench states its method.
+     - not built yet (model, release three)
+   * - L6
+     - A schematic slip in the drawn core no longer reaches the extracted
+       netlist, and small slips elsewhere move no row.
+     - high (fault)
+     - quad_cross now patches ip/core.spice and layout/core.py alike, so the
+       slip reaches the extraction and LVS still matches. The fault that
+       moves the model is release three.
+     - the quad_cross fault of signoff/ingmix.toml; model_fault pending
+   * - L7
+     - A MIM may not straddle nwell, diff, tap, poly, li or met1 (capm.10),
+       and neither deck of signoff checks it.
+     - medium
+     - The arrays sit beside the devices. layout/core.py refuses to write a
+       layout with any nwell, diff, tap, poly, li, met1 or met2 shape that
+       touches a MIM unit. The core's area is in the README.
+     - make layout; core.area_um2
+   * - L8
+     - The block benches ran through a hand copy of the corner table and
+       could not see a drawn block.
+     - low
+     - The block benches are [[bench]] entries of signoff/ingmix.toml that no
+       row reads, run with signoff sim. scripts/corner_header.sh is removed.
+     - make blocks; the core_load row of signoff/core.toml

@@ -21,7 +21,7 @@ XMload_p7 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.
 XMload_p8 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
 XMload_p9 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
 XMload_p10 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XRload_p out_p gate_p VSS sky130_fd_pr__res_high_po w=2 l=13.86 $ 2.45 kOhm, parallel ro of 1.76 kOhm gives R_eff near 1 kOhm at tt
+XRload_p out_p gate_p VSS sky130_fd_pr__res_high_po w=2.85 l=20.27 $ 2.40 kOhm, parallel ro of 1.76 kOhm gives R_eff near 1 kOhm at tt
 
 * Load the negative side
 XMload_n1 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
@@ -34,53 +34,161 @@ XMload_n7 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.
 XMload_n8 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
 XMload_n9 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
 XMload_n10 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XRload_n out_n gate_n VSS sky130_fd_pr__res_high_po w=2 l=13.86 $ matched to XRload_p
+XRload_n out_n gate_n VSS sky130_fd_pr__res_high_po w=2.85 l=20.27 $ matched to XRload_p
 
 * Hold the positive load gate
-XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit, 90 pF keeps gm/(2 pi Cex) below 10 MHz at ss_cold
-XCex_p2 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p3 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p4 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p5 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p6 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p7 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p8 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_p9 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
+XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 50 give 91 pF for gm/(2 pi Cex) below 10 MHz at ss_cold
+XCex_p2 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p3 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p4 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p5 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p6 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p7 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p8 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p9 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p10 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p11 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p12 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p13 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p14 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p15 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p16 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p17 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p18 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p19 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p20 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p21 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p22 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p23 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p24 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p25 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p26 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p27 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p28 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p29 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p30 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p31 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p32 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p33 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p34 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p35 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p36 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p37 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p38 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p39 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p40 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p41 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p42 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p43 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p44 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p45 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p46 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p47 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p48 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p49 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
+XCex_p50 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 
 * Hold the negative load gate
-XCex_n1 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ matched to XCex_p1
-XCex_n2 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n3 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n4 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n5 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n6 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n7 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n8 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCex_n9 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
+XCex_n1 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCex_p1
+XCex_n2 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n3 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n4 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n5 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n6 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n7 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n8 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n9 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n10 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n11 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n12 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n13 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n14 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n15 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n16 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n17 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n18 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n19 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n20 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n21 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n22 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n23 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n24 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n25 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n26 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n27 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n28 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n29 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n30 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n31 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n32 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n33 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n34 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n35 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n36 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n37 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n38 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n39 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n40 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n41 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n42 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n43 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n44 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n45 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n46 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n47 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n48 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n49 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
+XCex_n50 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 
 * Switch the degeneration
-XRdeg_p s_p deg_p VSS sky130_fd_pr__res_high_po w=4 l=1.8 $ 250 ohm half of Rd, about 550 ohm with the switch for 3 dB of Gm step
+XRdeg_p s_p deg_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.67 $ 165 ohm half of Rd, about 380 ohm with the switch for about 3.4 dB of Gm step and a 6 dB gain step
 XMdeg deg_p range_high deg_n VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ Ron near 50 ohm with 1.5 V of gate drive
-XRdeg_n deg_n s_n VSS sky130_fd_pr__res_high_po w=4 l=1.8 $ matched to XRdeg_p
+XRdeg_n deg_n s_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.67 $ matched to XRdeg_p
 
 * Switch the load shunt
 * The switch sits between two DC blocks with both sides held at VSS, so it has
 * the full supply as gate drive at every corner and carries no DC.
-XRsh_p out_p shunt_p VSS sky130_fd_pr__res_high_po w=1 l=5 $ 2.0 kOhm half of Rsh, 3 dB step with R_eff of 1 kOhm
-XCsh_p1 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit, 30 pF puts the shunt corner below the load pole
-XCsh_p2 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCsh_p3 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
+XRsh_p out_p shunt_p VSS sky130_fd_pr__res_high_po w=1.41 l=7.5 $ 1.96 kOhm half of Rsh for about 2.6 dB of load step
+XCsh_p1 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 16 give 29 pF for a shunt corner below the load pole
+XCsh_p2 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p3 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p4 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p5 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p6 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p7 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p8 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p9 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p10 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p11 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p12 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p13 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p14 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p15 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
+XCsh_p16 shunt_p shunt_a sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_p1
 XMsh shunt_a range_low shunt_b VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ Ron near 100 ohm at VGS of 1.62 V
-XCsh_n1 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ matched to XCsh_p1
-XCsh_n2 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XCsh_n3 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5 $ 10 pF unit
-XRsh_n out_n shunt_n VSS sky130_fd_pr__res_high_po w=1 l=5 $ matched to XRsh_p
-XRhold_a shunt_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kOhm hold to VSS
+XCsh_n1 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCsh_p1
+XCsh_n2 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n3 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n4 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n5 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n6 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n7 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n8 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n9 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n10 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n11 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n12 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n13 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n14 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n15 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XCsh_n16 shunt_n shunt_b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCsh_n1
+XRsh_n out_n shunt_n VSS sky130_fd_pr__res_high_po w=1.41 l=7.5 $ matched to XRsh_p
+XRhold_a shunt_a VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ 58 kOhm hold to VSS
 XRhold_b shunt_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ matched to XRhold_a
 
 * Roll off the LO at the IF nodes
 * Two caps face opposite ways so each IF node sees the same bottom plate.
-XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.25 pF, half of a 0.5 pF differential pole cap near 150 MHz
+XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.26 pF, half of a 0.52 pF differential cap that rolls the LO off at the IF nodes
 XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ matches XCpole_a
 
 * Drive the range switches
@@ -88,21 +196,5 @@ XMinv_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 a
 XMinv_low_p range_low RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
 XMinv_high_n range_high range_low VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size
 XMinv_high_p range_high range_low VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for mobility
-
-* Add estimated wire loads
-Cw_out_p out_p VSS 30f $ estimated wire load, quad to load and buffer
-Cw_out_n out_n VSS 30f $ estimated wire load, quad to load and buffer
-Cw_x_p x_p VSS 15f $ estimated wire load, quad sources
-Cw_x_n x_n VSS 15f $ estimated wire load, quad sources
-Cw_gate_p gate_p VSS 30f $ estimated wire load, across the Cex array
-Cw_gate_n gate_n VSS 30f $ estimated wire load, across the Cex array
-Cw_deg_p deg_p VSS 5f $ estimated wire load
-Cw_deg_n deg_n VSS 5f $ estimated wire load
-Cw_shunt_p shunt_p VSS 10f $ estimated wire load
-Cw_shunt_n shunt_n VSS 10f $ estimated wire load
-Cw_shunt_a shunt_a VSS 10f $ estimated wire load
-Cw_shunt_b shunt_b VSS 10f $ estimated wire load
-Cw_range_low range_low VSS 10f $ estimated wire load
-Cw_range_high range_high VSS 10f $ estimated wire load
 
 .ends core

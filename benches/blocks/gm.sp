@@ -19,11 +19,11 @@ Cblock_p drive_p in_p 100p
 Cblock_n drive_n in_n 100p
 
 * Stand in for the core's Rd and range switch
-* Each half is about 250 ohm, so Rd with the switch is about 550 ohm.
+* Each half is about 165 ohm, so Rd with the switch is about 380 ohm.
 Vrange range 0 DC {range_high*vdd}
-XRd_p s_p rd_p 0 sky130_fd_pr__res_high_po w=4 l=1.8
+XRd_p s_p rd_p 0 sky130_fd_pr__res_high_po w=5.73 l=1.67
 XMrange rd_p range rd_n 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRd_n rd_n s_n 0 sky130_fd_pr__res_high_po w=4 l=1.8
+XRd_n rd_n s_n 0 sky130_fd_pr__res_high_po w=5.73 l=1.67
 
 Xgm vdd 0 in_p in_n x_p x_n s_p s_n ibg ibb gm
 

@@ -28,9 +28,9 @@ Vx_n x_n 0 DC 0.4
 
 * Stand in for the core's Rd and range switch
 Vrange range 0 DC {range_high*vdd}
-XRd_p s_p rd_p 0 sky130_fd_pr__res_high_po w=4 l=1.8
+XRd_p s_p rd_p 0 sky130_fd_pr__res_high_po w=5.73 l=1.67
 XMrange rd_p range rd_n 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRd_n rd_n s_n 0 sky130_fd_pr__res_high_po w=4 l=1.8
+XRd_n rd_n s_n 0 sky130_fd_pr__res_high_po w=5.73 l=1.67
 
 .control
 set num_threads=1

@@ -1,0 +1,274 @@
+"""Ingmix device drawing on sky130 layers
+
+Transistor rows, taps, MIM units and via stacks drawn with klayout.db from the
+kit's layers. Poly resistors come from Magic's own generator (see resistors.py).
+Every coordinate is in micrometres.
+"""
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "capm": (89, 44),
+    "m1_label": (68, 5), "m2_label": (69, 5), "m3_label": (70, 5),
+    "m4_label": (71, 5), "m5_label": (72, 5), "boundary": (235, 4),
+}
+
+# Cut sizes, spacings and enclosures
+CUT = {"licon": 0.17, "mcon": 0.17, "via1": 0.15, "via2": 0.20, "via3": 0.20, "via4": 0.80}
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via1": 0.17, "via2": 0.20, "via3": 0.20, "via4": 0.80}
+# Metal enclosure of each cut, below and above, generous on every side
+BELOW = {"mcon": 0.0, "via1": 0.085, "via2": 0.085, "via3": 0.09, "via4": 0.19}
+ABOVE = {"mcon": 0.06, "via1": 0.085, "via2": 0.065, "via3": 0.065, "via4": 0.31}
+STACK = ["li", "m1", "m2", "m3", "m4", "m5"]
+VIA_OF = {("li", "m1"): "mcon", ("m1", "m2"): "via1", ("m2", "m3"): "via2",
+          ("m3", "m4"): "via3", ("m4", "m5"): "via4"}
+
+
+class Canvas:
+    """A cell with box helpers on named layers."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.dbu = layout.dbu
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(value) for value in (x0, y0, x1, y1))
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.DText(text, x, y))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x - 0.07, y - 0.07, x + 0.07, y + 0.07))
+
+    def place(self, child, x, y, mirror=False, rotation=0):
+        trans = db.DCplxTrans(1.0, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(child.cell_index(), trans))
+
+    def cuts(self, cut, x0, y0, x1, y1):
+        """Fill a box with as many cuts as fit, centred."""
+        size, space = CUT[cut], CUT_SPACE[cut]
+        pitch = size + space
+        columns = max(1, int((x1 - x0 - size) / pitch + 1e-9) + 1)
+        rows = max(1, int((y1 - y0 - size) / pitch + 1e-9) + 1)
+        left = snap((x0 + x1) / 2 - (columns * pitch - space) / 2)
+        bottom = snap((y0 + y1) / 2 - (rows * pitch - space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * pitch, bottom + row * pitch
+                self.box(cut, x, y, x + size, y + size)
+
+    def via(self, lower, upper, x0, y0, x1, y1):
+        """Join metal layers lower..upper over a box, with every cut between."""
+        first, last = STACK.index(lower), STACK.index(upper)
+        for level in range(first, last):
+            below, above = STACK[level], STACK[level + 1]
+            cut = VIA_OF[(below, above)]
+            margin = max(BELOW[cut], ABOVE[cut])
+            self.box(below, x0, y0, x1, y1)
+            self.box(above, x0, y0, x1, y1)
+            self.cuts(cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
+
+
+class Row:
+    """A row of transistor fingers on one diffusion strip.
+
+    regions lists the net of each source or drain strip from left to right,
+    and gates the net of each finger between them. Each gate is contacted
+    above ("top") or below ("bottom") the diffusion, where a first-metal bar
+    joins the fingers of one net. Each region strip rises ("up") or falls
+    ("down") on second metal to the bus rows. A finger whose gate net equals
+    both neighbours is a dummy, tied to them above the diffusion.
+    """
+
+    GATE = 0.15
+    REGION = 0.50
+
+    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes):
+        assert len(gates) == len(regions) - 1 == len(sides)
+        self.canvas, self.kind = canvas, kind
+        self.x, self.y, self.width = x, y, width
+        self.regions, self.gates, self.sides, self.routes = regions, gates, sides, routes
+        self.pitch = self.REGION + self.GATE
+        self.length = len(regions) * self.REGION + len(gates) * self.GATE
+        self.strip_x = [snap(x + i * self.pitch + self.REGION / 2) for i in range(len(regions))]
+        self.gate_x = [snap(x + i * self.pitch + self.REGION + self.GATE / 2) for i in range(len(gates))]
+        # Gate contact band, its first-metal bar, and the strip ends
+        self.top_bar = (y + width + 0.19, y + width + 0.46)
+        self.bottom_bar = (y - 0.46, y - 0.19)
+        self.draw()
+
+    def dummy(self, index):
+        net = self.gates[index]
+        return self.regions[index] == net == self.regions[index + 1]
+
+    def draw(self):
+        c, x, y, w = self.canvas, self.x, self.y, self.width
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        c.box("diff", x, y, x + self.length, y + w)
+        c.box(implant, x - 0.13, y - 0.13, x + self.length + 0.13, y + w + 0.13)
+        if self.kind == "p":
+            c.box("nwell", x - 0.2, y - 0.2, x + self.length + 0.2, y + w + 0.2)
+
+        # Contact each source and drain strip
+        for sx in self.strip_x:
+            c.box("li", sx - 0.085, y, sx + 0.085, y + w)
+            c.cuts("licon", sx - 0.085, y + 0.1, sx + 0.085, y + w - 0.1)
+            c.cuts("mcon", sx - 0.085, y + 0.1, sx + 0.085, y + w - 0.1)
+            c.box("m1", sx - 0.13, y, sx + 0.13, y + w)
+            c.cuts("via1", sx - 0.075, y + 0.1, sx + 0.075, y + w - 0.1)
+            c.box("m2", sx - 0.15, y, sx + 0.15, y + w)
+
+        # Draw each gate with its contact pad
+        for index, gx in enumerate(self.gate_x):
+            top = self.sides[index] == "top"
+            # Keep the poly contact 0.235 um from p diffusion (licon.9)
+            pad_y0 = y + w + 0.16 if top else y - 0.49
+            pad_y1 = pad_y0 + 0.33
+            c.box("poly", gx - self.GATE / 2, y - 0.13 if top else pad_y0,
+                  gx + self.GATE / 2, pad_y1 if top else y + w + 0.13)
+            c.box("poly", gx - 0.165, pad_y0, gx + 0.165, pad_y1)
+            cy = (pad_y0 + pad_y1) / 2
+            c.box("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+            c.box("li", gx - 0.165, cy - 0.085, gx + 0.165, cy + 0.085)
+            if self.dummy(index):
+                # Tie a dummy's gate to its outer strip on li, and both strips on met2
+                outer = self.strip_x[0] if index == 0 else self.strip_x[-1]
+                c.box("li", min(outer - 0.085, gx), min(y + w, cy - 0.085),
+                      max(outer + 0.085, gx), max(y + w, cy + 0.085))
+                left, right = self.strip_x[index], self.strip_x[index + 1]
+                c.box("m2", left, y + w / 2 - 0.15, right, y + w / 2 + 0.15)
+                continue
+            c.box("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+            c.box("m1", gx - 0.17, cy - 0.135, gx + 0.17, cy + 0.135)
+        for side, band in (("top", (y + w + 0.14, y + w + 0.51)), ("bottom", (y - 0.51, y - 0.14))):
+            if side in self.sides:
+                c.box("npc", x, band[0], x + self.length, band[1])
+
+        # Join the gates of each net on first metal
+        for side in ("top", "bottom"):
+            nets = {self.gates[i] for i in range(len(self.gates))
+                    if self.sides[i] == side and not self.dummy(i)}
+            assert len(nets) <= 1, f"one gate net a side, got {nets}"
+            if nets:
+                xs = [self.gate_x[i] for i in range(len(self.gates))
+                      if self.sides[i] == side and not self.dummy(i)]
+                band = self.top_bar if side == "top" else self.bottom_bar
+                c.box("m1", min(xs) - 0.17, band[0], max(xs) + 0.17, band[1])
+
+    def has_gates(self, side):
+        """Whether any working gate of the row is contacted on this side."""
+        return any(self.sides[i] == side and not self.dummy(i) for i in range(len(self.gates)))
+
+    def gate_bar(self, side):
+        """The first-metal bar of one side: (x0, x1, y0, y1)."""
+        xs = [self.gate_x[i] for i in range(len(self.gates))
+              if self.sides[i] == side and not self.dummy(i)]
+        band = self.top_bar if side == "top" else self.bottom_bar
+        return min(xs) - 0.17, max(xs) + 0.17, band[0], band[1]
+
+    def route(self, buses):
+        """Run each strip on second metal to its bus and drop a via there.
+
+        buses maps a net to the (y0, y1) of its third-metal bus.
+        """
+        c, y, w = self.canvas, self.y, self.width
+        for index, (sx, net) in enumerate(zip(self.strip_x, self.regions)):
+            direction = self.routes[index]
+            if direction is None:
+                continue
+            y0, y1 = buses[net]
+            if direction == "up":
+                c.box("m2", sx - 0.15, y + w, sx + 0.15, y1)
+            else:
+                c.box("m2", sx - 0.15, y0, sx + 0.15, y)
+            c.box("via2", sx - 0.1, (y0 + y1) / 2 - 0.1, sx + 0.1, (y0 + y1) / 2 + 0.1)
+
+
+def tap_strip(canvas, kind, x0, x1, y0, height=0.5):
+    """A substrate (p) or well (n) tap strip with first metal over it."""
+    c = canvas
+    implant = "psdm" if kind == "p" else "nsdm"
+    c.box("tap", x0, y0, x1, y0 + height)
+    c.box(implant, x0 - 0.13, y0 - 0.13, x1 + 0.13, y0 + height + 0.13)
+    c.box("li", x0, y0, x1, y0 + height)
+    c.cuts("licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y0 + height - 0.06)
+    c.cuts("mcon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y0 + height - 0.06)
+    c.box("m1", x0, y0, x1, y0 + height)
+
+
+def mim_unit(canvas, x0, y0, side=30.0, plate=True, via_pitch=2.0):
+    """One cap_mim_m3_1 unit with its lower left capm corner at x0, y0.
+
+    The top plate is met4 over the capm with a sparse via3 grid. plate draws
+    the unit's own met3 bottom plate; an array that shares one plate leaves
+    it out and draws the plate once.
+    """
+    c = canvas
+    c.box("capm", x0, y0, x0 + side, y0 + side)
+    if plate:
+        c.box("m3", x0 - 0.2, y0 - 0.2, x0 + side + 0.2, y0 + side + 0.2)
+    c.box("m4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, y0 + side - 0.2)
+    count = int((side - 1.0) / via_pitch) + 1
+    start = (side - (count - 1) * via_pitch) / 2
+    for i in range(count):
+        for j in range(count):
+            vx, vy = snap(x0 + start + i * via_pitch - 0.1), snap(y0 + start + j * via_pitch - 0.1)
+            c.box("via3", vx, vy, vx + 0.2, vy + 0.2)
+
+
+def magic_resistors(sizes, folder):
+    """Draw each res_high_po size with Magic's generator into one GDS file.
+
+    sizes maps a cell name to (w, l) with l the drawn body length. Returns
+    the GDS path. Magic's generator holds the head and implant rules, so the
+    resistors are taken from it whole and wired here.
+    """
+    import os
+    import shutil
+    import subprocess
+
+    # Start clean, because Magic would load a stale cell of the same name
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    script = [f"cd {folder}"]
+    for name, (width, length) in sizes.items():
+        variant = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}[width]
+        device = f"sky130_fd_pr__res_high_po_{variant}"
+        script += [f"load {name} -silent", "box 0 0 0 0",
+                   f"set p [sky130::{device}_defaults]",
+                   f"dict set p w {width}", f"dict set p l {length}", "dict set p guard 0",
+                   f"magic::gencell sky130::{device} {name}_device {{*}}$p",
+                   f"save {name}"]
+    script += ["load resistors -silent", "box 0 0 0 0"]
+    for index, name in enumerate(sizes):
+        script += [f"getcell {name}", f"move e {index * 20}um"]
+    script += ["save resistors", "gds write resistors.gds", "quit -noprompt"]
+    tcl = os.path.join(folder, "resistors.tcl")
+    with open(tcl, "w") as handle:
+        handle.write("\n".join(script) + "\n")
+    rc = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, tcl],
+                            capture_output=True, text=True, timeout=300)
+    path = os.path.join(folder, "resistors.gds")
+    if result.returncode != 0 or not os.path.exists(path):
+        raise RuntimeError("magic failed to draw the resistors:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    return path
+
+
+def heads(layout, cell):
+    """The two first-metal heads of a resistor cell, lower one first."""
+    index = layout.layer(*LAYERS["m1"])
+    region = db.Region(cell.begin_shapes_rec(index)).merged()
+    boxes = sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.bottom)
+    assert len(boxes) == 2, f"{cell.name}: expected two heads, found {len(boxes)}"
+    return [box.to_dtype(layout.dbu) for box in boxes]
