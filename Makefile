@@ -28,7 +28,8 @@ layout:
 # Render the core's layout for the docs
 plots: layout
 	@echo "make: plotting the layout"
-	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png --size 700
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_devices.png --size 700 --box -50 -146 50 -8
 
 # Sign off the drawn core, then the whole mixer on its extraction
 signoff: layout

@@ -41,13 +41,13 @@ Run the conversion bench at the typical corner, which prints the gain in both ra
 make conversion
 ```
 
-Run the tests (the unit tests of the measurement, then the whole sign-off):
+Run the tests (the unit tests of the measurement, the core's drawing, then both sign-off configurations):
 
 ```
 make test
 ```
 
-`make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner.
+`make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner. `make crossings` runs the conversion bench at three corners that the locked ones miss, and `make compression` sweeps the input level. These four run outside CI, and the design log keeps their results.
 
 ## Ports
 
@@ -62,15 +62,23 @@ make test
 
 ## Tools
 
-The project needs ngspice, the sky130A kit under `$PDK_ROOT`, python3 with numpy and pytest, and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
+The project needs ngspice, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, python3 with numpy, pytest and the klayout package, and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and its own row. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits on the core's extraction and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
+
+## Drawn core
+
+layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 158,930 um2 (0.16 mm2), most of it MIM: the two sides' 100 Cex units share one common-centroid array on top, and each side's 16 Csh units sit beside the devices. The quad is cross-coupled in two rows, the load fingers of the two sides alternate, and out_p and out_n mirror about the centre line. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
+
+![Drawn core](doc/core_layout.png)
 
 ## Layout of the project
 
 | Folder | Holds |
 |---|---|
 | ip/ | one hand-written subcircuit a block, and ingmix.spice that wires them |
+| layout/ | the core's layout script, its device helpers and the plot script |
 | benches/ | the sign-off decks, and blocks/ with each block's own bench |
 | measure/ | the spectrum measurement and noise estimate that the decks' post scripts run |
-| signoff/ | ingmix.toml, the locked limits and the pending list |
+| signoff/ | core.toml, ingmix.toml, the locked limits and the pending list |
+| crossings/ | the configuration of the corners that the locked three miss, for `make crossings` |
 | tests/ | unit tests, cases/ (own inputs) and faults/ (planted faults) |
-| doc/ | the design review and the design log |
+| doc/ | the design review, the design log and the layout picture |

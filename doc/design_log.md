@@ -1,6 +1,6 @@
 # Ingmix design log
 
-This log keeps each design failure met while building Ingmix, with its cause and its fix, and the records that the design reviews asked for. Every figure names the run that made it. All figures here come from the schematic (no layout exists yet).
+This log keeps each design failure met while building Ingmix, with its cause and its fix, and the records that the design reviews asked for. Every figure names the run that made it. The first cut's figures come from the schematic, and its runs name scripts/run_block.sh, the block runner of that release, which `signoff sim signoff/ingmix.toml block_NAME --corner C` has replaced. Each figure of release two says whether it comes from the schematic or the extracted core.
 
 ## First cut at the typical corner
 
@@ -57,14 +57,96 @@ The first whole-mixer run of the conversion bench (`signoff sim signoff/ingmix.t
 - The load bench first lost its high-range figure when the low-range sweep reset the plot. It now carries the figure in a variable.
 - The noise estimate first read only the resistors' entries, because ngspice names the MOSFET entries with dots. It now reads every device's total and fails when the totals do not add up to the whole output noise.
 
+## Release two, the drawn core
+
+### One device of each kind first
+
+Before the rest of the core was drawn, one nfet row of two fingers, one pfet row with shorted dummies, one 30 um MIM unit and one res_high_po of each of the five kit widths were drawn alone and put through `signoff extract` and the DRC of signoff. Each passed. What they showed:
+
+- A res_high_po drawn by Magic's generator with the schematic's l extracts under the fixed-width name (res_high_po_1p41 and so on) with that same l, and LVS matches it. The generator adds the heads itself, so no length is added in the schematic.
+- The fingers of one device merge in LVS, and a dummy with gate, source and drain joined is dropped.
+- The rules that the first devices broke were licon.9 (a poly contact at least 0.235 um from p diffusion), the first-metal minimum area of 0.083 um2, Magic's capm.11 (other third metal at least 1.34 um from a capm), capm.2b (bottom plates 1.2 um apart), the 0.085 um of second metal that a via2 needs on one axis, and Magic's LU.2 (p taps within 15 um of n diffusion).
+
+### Layout faults that LVS found
+
+The whole core first passed DRC but not LVS. Each fault below was found with `signoff run signoff/core.toml --only drc,lvs` and mended in layout/core.py.
+
+| Fault | Cause | Fix |
+|---|---|---|
+| x_p shorted to x_n | The cross-coupled quad puts x_p above x_n in one column and x_n above x_p in the next, so the two rows' source leaders overlapped between the rows | The lower row is shifted by one strip (0.65 um), so its leaders pass between the upper row's. Every switch has one unit in each row, so the shift moves all four alike and the centroids still coincide |
+| out_p shorted to out_n | The same overlap between the two load rows | The same one-strip shift of the lower load row |
+| out_n shorted to VSS | The VSS track was placed half a track, not one pitch, below the lower out_n track | One pitch |
+| range_low shorted to range_high | Both switch rows dropped their gates at one x | The shunt switch drops 0.8 um further out |
+| Csh top plates open from Rsh | The fourth-metal bar from the resistor head stopped 0.4 um short of the array's column | The bar runs 0.4 um into the column |
+| The lower load row's VDD reached VDD only through its n-well | Its source strips reach a VDD track that joined the Cex plate only through the well taps, which signoff's LVS refuses | The VDD trunk on fourth metal also lands on the Cex plate |
+| out_n shorted to VSS after a pole cap resize | The pole cap's bottom-plate tab sat at its outer corner, where a smaller cap put it on the quad tap's VSS drop | Both tabs sit on the inner side at a fixed place |
+
+The script now also refuses to write a layout in which any nwell, diff, tap, poly, li, first or second metal shape touches a MIM unit (review cases L3 and L7).
+
+### Area
+
+The drawn core is 158,930 um2 (core.area_um2 of `signoff run signoff/core.toml`), 0.16 mm2, most of it the 100 Cex units and the two 16-unit Csh arrays beside the devices.
+
+### MIM units and the other blocks' MIM
+
+Cex is 50 units of 30 um (1.82 pF each, 91 pF) a side and Csh 16 units (29.2 pF) a side, each its own instance (review case L1). The other blocks still hold MIM above 30 um on a side. They are to be cut into units when those blocks are drawn.
+
+| Block | Instance | Side | Value at tt |
+|---|---|---|---|
+| bias | XCnref, XCpref, XCvsw | 31.5 um | 2.00 pF each |
+| if_buffer | XCref, XCgate | 31.5 um | 2.00 pF each |
+| if_buffer | XCc_p, XCc_n | 54.62 um | 6.00 pF each |
+| lo_balun | XCin, XCgate_ref | 31.5 um | 2.00 pF each |
+| rf_balun | XCcouple | 32 um | 2.07 pF |
+
+### Resistor widths
+
+Every res_high_po of the IP now has one of the kit's widths (review case L2), with its length solved on a 0.01 um grid for the resistance that an ngspice operating point at tt gave for the old size. Each one lands within 0.1 % of it. Two um bodies became 2.85 um, so that matching gets no worse, and 0.5 um bodies became 0.69 um. The 50 ohm LO termination became four 5.73 um instances in parallel, which keep its 20 um of width. The block benches at tt moved by less than 0.1 % in every figure (`signoff sim signoff/ingmix.toml block_gm --corner tt` and the same for block_bias, block_rf_balun and block_lo_balun, before and after). The RF balun's loads now carry 2 mA in 5.73 um, 0.35 mA per um against 0.25 before. No rule of either deck bounds it.
+
+### Gain step
+
+The step was 5.12 dB at ff_hot against the 4.5 dB floor, and the drawn Csh arrays take gain from the high range only (review case L3). Two routes were run on the schematic with `signoff sim signoff/ingmix.toml conversion --corner C --samples 0`.
+
+| Route | tt | ss_cold | ff_hot | Cost |
+|---|---|---|---|---|
+| Rsh halves from 1.96 to 1.56 kOhm | 6.09 dB | 6.26 dB | 5.76 dB | low-range peaking at ff_hot rose from 0.31 to 0.85 dB |
+| Rdeg halves from 246 to 165 ohm | 6.08 dB | 6.31 dB | 5.70 dB | high-range gain 0.6 to 0.7 dB higher |
+
+The design takes the second route. Rdeg halves of 150 ohm would add about 0.15 dB more. On the extracted core the step is 0.25 to 0.5 dB smaller than on the schematic, because the Csh arrays' bottom plates hang 0.22 pF on each side of the open shunt switch, behind Rsh.
+
+### Load peaking on the core alone
+
+signoff/core.toml judges the core alone with benches/core_load.sp, whose Gm and buffer are stand-ins of the impedances that an ac run of their schematics gives at tt. Its first version held the quad hard switched (lo_p at 1.2 V, lo_n at 0.9 V). With that, the extracted core peaked 1.14 dB at ss_cold against the 1 dB of load_stability, where the schematic core gave 0.54 dB (`signoff sim signoff/core.toml core_load --corner ss_cold`, with and without `--schematic`). The peak is the plateau near 10 to 20 MHz against the value at 44 MHz, which the IF pole already lowers, and the drawn wiring adds about 0.2 pF a side to that pole.
+
+| Attempt | Pole caps | Quad | ss_cold | Other effect |
+|---|---|---|---|---|
+| 1 | 0.26 pF | hard switched | 1.14 dB | |
+| 2 | 0.21 pF | hard switched | 0.90 dB | LO feedthrough -39.6 dBc on the worst of 8 samples, over the -40 dBc stretch limit |
+| 3 | 0.17 pF | hard switched | 0.73 dB | not run for LO feedthrough |
+| 4 | 0.26 pF | resting balanced | 0.69 dB | |
+
+The row now rests the quad balanced with both gates at 1.0 V, as the specification's own load bench does with the LO idle, and the pole caps stay at 0.26 pF for the LO feedthrough. The hard-switched figure of 1.14 dB is kept here because the balanced bench judges a quieter state of the quad.
+
+## Crossings record
+
+The locked corners pair slow with cold and fast with hot. `make crossings` runs the conversion bench once, outside CI, at three corners that they miss, each with the resistors and capacitors set against the transistors. The corners are in crossings/ingmix.toml, which includes signoff/ingmix.toml and adds them. The figures below come from that run on the extracted core of release two, with the other blocks on their schematics and no mismatch.
+
+| Corner | Process, supply, temperature, passives | High range | Low range | Step | LO feedthrough | LO drive |
+|---|---|---|---|---|---|---|
+| ss_hot_lowvdd | ss, 1.62 V, 85 C, low | 12.73 dB | 6.81 dB | 5.92 dB | -53.9 dBc | 0.87 V pp |
+| ff_hot_lowvdd | ff, 1.62 V, 85 C, high | 13.18 dB | 8.07 dB | 5.11 dB | -57.3 dBc | 1.18 V pp |
+| ff_cold_highvdd | ff, 1.98 V, -40 C, high | 16.81 dB | 11.43 dB | 5.38 dB | -53.5 dBc | 1.34 V pp |
+
+Each crossing meets conversion_gain_high (at least 9 dB) and gain_step (4.5 to 7.5 dB), so none needed mending. The lowest high-range gain is at ss_hot_lowvdd, 3.7 dB above its limit, where the LO drive at the switch gates falls to 0.87 V peak-to-peak. The smallest step is at ff_hot_lowvdd, 0.6 dB above its floor.
+
 ## Headroom record
 
-`make headroom` runs one .op of the whole mixer at each corner, with the LO and RF ports idle in 50 ohm, the high range selected and the IF load in place. It prints VDS minus Vdsat for every device of the signal stack. The table holds its output for the schematic as it stands in this log.
+`make headroom` runs one .op of the whole mixer at each corner, with the LO and RF ports idle in 50 ohm, the high range selected and the IF load in place. It prints VDS minus Vdsat for every device of the signal stack. It simulates the schematics, because it probes devices by name and an extraction renumbers them. The table holds its output for release two, with the kit-width resistors and the lower Rdeg. Against the first release, no margin moved by more than 2 mV.
 
 | Device | Role | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| xrf.xmcg1 | balun common-gate | 936 mV | 806 mV | 1114 mV |
-| xrf.xmsink1 | balun source sink | 187 mV | 194 mV | 174 mV |
+| xrf.xmcg1 | balun common-gate | 936 mV | 806 mV | 1116 mV |
+| xrf.xmsink1 | balun source sink | 187 mV | 195 mV | 173 mV |
 | xrf.xmcs1 | balun common-source | 1203 mV | 1042 mV | 1387 mV |
 | xgm.xmgm_p1, xgm.xmgm_n1 | Gm devices | 54 mV | 54 mV | 55 mV |
 | xgm.xmbleed_p1, xgm.xmbleed_n1 | bleed sources | 1357 mV | 1223 mV | 1506 mV |
@@ -73,9 +155,9 @@ The first whole-mixer run of the conversion bench (`signoff sim signoff/ingmix.t
 | xlo.xmin_a, xlo.xmref_a | LO pair | 1056 mV | 915 mV | 1229 mV |
 | xlo.xmtail1 | LO tail | 163 mV | 159 mV | 159 mV |
 | xlo.xmfollow_p | LO follower | 1098 mV | 1166 mV | 1016 mV |
-| xlo.xmsink_p1 | LO follower sink | 433 mV | 235 mV | 658 mV |
-| xbuf.xmsf_p | IF follower | 1418 mV | 1309 mV | 1548 mV |
-| xbuf.xmsink_p1 | IF follower sink | 155 mV | 129 mV | 168 mV |
+| xlo.xmsink_p1 | LO follower sink | 433 mV | 236 mV | 658 mV |
+| xbuf.xmsf_p | IF follower | 1418 mV | 1307 mV | 1550 mV |
+| xbuf.xmsink_p1 | IF follower sink | 155 mV | 130 mV | 166 mV |
 
 | Node | tt | ss_cold | ff_hot |
 |---|---|---|---|
