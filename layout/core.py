@@ -360,40 +360,17 @@ class Core:
         y = short - 3.0
         y_deg = {"deg_p": self.track("deg_p", y, -30.0, 30.0),
                  "deg_n": self.track("deg_n", y - STEP, -30.0, 30.0)}
-        y = y_deg["deg_n"] - 2.0
-        degeneration = self.devices["XMdeg"][2]["w"] / 2
-        row = self.finger_row("n", -3.6, y - degeneration, degeneration,
-                              [("deg_p", "deg_n", "range_high", 2)], drains_up=True, top_gate="range_high")
-        row.routes = [None] + ["up"] * (len(row.regions) - 2) + [None]
-        row.route({net: (value - 0.4, value + 0.4) for net, value in y_deg.items()})
-        self.switch_rows = [row]
-        for prefix, net in (("XRdeg_p", "deg_p"), ("XRdeg_n", "deg_n")):
-            for lower, upper in placed[prefix]:
-                self.head_via(lower)
-                self.drop(lower.center().x, lower.center().y, y_deg[net])
-        tap_y = row.y - 1.2
-        tap_strip(c, "p", row.x, row.x + row.length, tap_y)
-        taps = [(row.x + row.length + 0.8, tap_y)]
-        c.box("m1", row.x + row.length, tap_y, row.x + row.length + 1.2, tap_y + 0.5)
-
-        y = tap_y - 1.6
+        row, tap = self.switch_row("XMdeg", ("deg_p", "deg_n"), "range_high", y_deg,
+                                   [placed[prefix] for prefix in ("XRdeg_p", "XRdeg_n")])
+        taps = [tap]
+        y = tap[1] - 1.6
         y_shunt = {"shunt_a": self.track("shunt_a", y, -43.8, 30.0),
                    "shunt_b": self.track("shunt_b", y - STEP, -30.0, 43.8)}
-        shunt = self.devices["XMsh"][2]["w"] / 2
-        y = y_shunt["shunt_b"] - 2.0
-        row_shunt = self.finger_row("n", -3.6, y - shunt, shunt,
-                                    [("shunt_a", "shunt_b", "range_low", 2)], drains_up=True, top_gate="range_low")
-        row_shunt.routes = [None] + ["up"] * (len(row_shunt.regions) - 2) + [None]
-        row_shunt.route({net: (value - 0.4, value + 0.4) for net, value in y_shunt.items()})
-        self.switch_rows.append(row_shunt)
-        for prefix, net in (("XRhold_a", "shunt_a"), ("XRhold_b", "shunt_b")):
-            for lower, upper in placed[prefix]:
-                self.head_via(lower)
-                self.drop(lower.center().x, lower.center().y, y_shunt[net])
-        tap_y = row_shunt.y - 1.2
-        tap_strip(c, "p", row_shunt.x, row_shunt.x + row_shunt.length, tap_y)
-        taps.append((row_shunt.x + row_shunt.length + 0.8, tap_y))
-        c.box("m1", row_shunt.x + row_shunt.length, tap_y, row_shunt.x + row_shunt.length + 1.2, tap_y + 0.5)
+        row_shunt, tap = self.switch_row("XMsh", ("shunt_a", "shunt_b"), "range_low", y_shunt,
+                                         [placed[prefix] for prefix in ("XRhold_a", "XRhold_b")])
+        taps.append(tap)
+        self.switch_rows = [row, row_shunt]
+        tap_y = tap[1]
 
         # Lay the control tracks and the inverters
         y = tap_y - 1.6
@@ -401,9 +378,9 @@ class Core:
                      "range_low": self.track("range_low", y - STEP, -20.0, 20.0),
                      "RANGE": self.track("RANGE", y - 2 * STEP, -20.0, 20.0)}
         c.label("m3", "RANGE", -19.0, y_control["RANGE"])
-        for switch_row, net, x_offset in ((row, "range_high", 1.5), (row_shunt, "range_low", 2.3)):
-            x = switch_row.x - x_offset
-            y_bar = self.bar_to(switch_row, "top", x)
+        for switch, net, x_offset in ((row, "range_high", 1.5), (row_shunt, "range_low", 2.3)):
+            x = switch.x - x_offset
+            y_bar = self.bar_to(switch, "top", x)
             c.via("m1", "m2", x - 0.3, y_bar - 0.3, x + 0.3, y_bar + 0.3)
             self.drop(x, y_bar, y_control[net])
         y = y_control["RANGE"] - 2.0
@@ -447,6 +424,28 @@ class Core:
                 c.box("via3", x - 0.1, value - 0.1, x + 0.1, value + 0.1)
         self.placed = placed
         return y_rails["VSS"]
+
+    def switch_row(self, name, nets, gate, tracks, heads):
+        """A two-finger switch below its two tracks, with a substrate tap under it.
+
+        heads holds the placed resistors whose lower heads drop to the track of
+        the matching net. Returns the row and the tap's contact point.
+        """
+        c = self.canvas
+        finger = self.devices[name][2]["w"] / 2
+        y = tracks[nets[1]] - 2.0
+        row = self.finger_row("n", -3.6, y - finger, finger, [(nets[0], nets[1], gate, 2)],
+                              drains_up=True, top_gate=gate)
+        row.routes = [None] + ["up"] * (len(row.regions) - 2) + [None]
+        row.route({net: (value - 0.4, value + 0.4) for net, value in tracks.items()})
+        for placed, net in zip(heads, nets):
+            for lower, upper in placed:
+                self.head_via(lower)
+                self.drop(lower.center().x, lower.center().y, tracks[net])
+        tap_y = row.y - 1.2
+        tap_strip(c, "p", row.x, row.x + row.length, tap_y)
+        c.box("m1", row.x + row.length, tap_y, row.x + row.length + 1.2, tap_y + 0.5)
+        return row, (row.x + row.length + 0.8, tap_y)
 
     def csh_arrays(self):
         """Each side's Csh units in an array of its own, mirrored about the centre line."""
