@@ -25,6 +25,12 @@ cload_n if_n 0 1p
 
 xdut vdd 0 rf_in lo_in if_p if_n range iref ingmix
 
+* Mark the IF node's transfer
+* A 1 GOhm resistor at out_p injects its noise where the load R does, and its
+* name stays the same on the core's extraction, where the load R's does not.
+* Its noise current is 2.4e-6 of the load R's in power, so it moves no figure.
+rnoise_ref xdut.out_p 0 1g
+
 * Hold the quad switched
 * Two bench sources set the switch gates 0.3 V either side of their own bias,
 * so x_p reaches out_p and x_n reaches out_n as in one half LO period.
@@ -39,8 +45,8 @@ vhold_n xdut.vsw xdut.lo_n dc 0.3
 *      the ideal switching gain 2/pi.
 *   2. At 44 MHz, the loads, their R, the switches, the LO chain and the buffer
 *      reach the IF directly, without conversion.
-*   3. The load R's own contribution at both frequencies gives the IF node's
-*      transfer ratio, which scales the 932 MHz terms to the IF.
+*   3. The reference resistor's contribution at both frequencies gives the IF
+*      node's transfer ratio, which scales the 932 MHz terms to the IF.
 * The switches' noise during the LO transitions is not counted.
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ from .spectrum import MeasureError
 
 SWITCHING_GAIN = 2.0 / math.pi
 SOURCE = "rrf"
-LOAD_RESISTOR = ".xcore.xrload_p."
+REFERENCE = "rnoise_ref"
 FRONT_END = (".xrf.", ".xgm.", ".xbias.")
 IF_SIDE = (".xcore.", ".xlo.", ".xbuf.")
 
@@ -69,10 +69,11 @@ def source_power(powers):
     raise MeasureError(f"no noise entry for the source resistor {SOURCE}")
 
 
-def load_power(powers):
-    matches = [power for name, power in powers.items() if LOAD_RESISTOR in f".{name}."]
+def reference_power(powers):
+    """The bench's reference resistor at out_p, which stands where the load R injects."""
+    matches = [power for name, power in powers.items() if name == REFERENCE or name.startswith(REFERENCE + ".")]
     if not matches or sum(matches) <= 0:
-        raise MeasureError("no noise entry for the load resistor, so the IF transfer is unknown")
+        raise MeasureError(f"no noise entry for the reference resistor {REFERENCE}, so the IF transfer is unknown")
     return sum(matches)
 
 
@@ -80,7 +81,7 @@ def estimate(signal_band, if_band):
     """SSB noise figure estimate in dB, with the pieces that make it."""
     rf_powers = device_powers(signal_band)
     if_powers = device_powers(if_band)
-    transfer = load_power(if_powers) / load_power(rf_powers)
+    transfer = reference_power(if_powers) / reference_power(rf_powers)
     conversion = SWITCHING_GAIN ** 2 * transfer
 
     source = source_power(rf_powers)

@@ -26,7 +26,7 @@ def test_device_totals_skip_parts(tmp_path):
     values = noise.read_noise(CASES / "noise_signal_band.txt")
     powers = noise.device_powers(values)
     assert sorted(powers) == ["m.xdut.xrf.xmcg1.msky130_fd_pr__nfet_01v8",
-                              "r.xdut.xcore.xrload_p.rbody", "rrf"]
+                              "r.xdut.xcore.xrload_p.rbody", "rnoise_ref", "rrf"]
     assert powers["rrf"] == pytest.approx(1e-18)
 
 
@@ -50,4 +50,13 @@ def test_bad_entry_fails(table, line, message, tmp_path):
     with open(tmp_path / table, "a") as handle:
         handle.write(line + "\n")
     with pytest.raises(MeasureError, match=message):
+        noise.noise(tmp_path)
+
+
+def test_missing_reference_fails(tmp_path):
+    copy_tables(tmp_path)
+    table = tmp_path / "noise_if.txt"
+    kept = [line for line in table.read_text().splitlines() if "rnoise_ref" not in line]
+    table.write_text("\n".join(kept) + "\n")
+    with pytest.raises(MeasureError, match="reference resistor"):
         noise.noise(tmp_path)

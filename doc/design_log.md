@@ -56,6 +56,7 @@ The first whole-mixer run of the conversion bench (`signoff sim signoff/ingmix.t
 
 - The load bench first lost its high-range figure when the low-range sweep reset the plot. It now carries the figure in a variable.
 - The noise estimate first read only the resistors' entries, because ngspice names the MOSFET entries with dots. It now reads every device's total and fails when the totals do not add up to the whole output noise.
+- On the extracted core the noise bench found no entry for the load R, whose name the extraction renumbers, and the CI run of release two's first commit left noise_figure unmeasured. The bench now carries a 1 GOhm reference resistor at out_p, whose noise enters where the load R's does, and the estimate takes the IF transfer from it. At tt on the schematic the figure moved from 15.33 to 15.38 dB (`signoff sim signoff/ingmix.toml noise --corner tt --schematic`, before and after).
 
 ## Release two, the drawn core
 
