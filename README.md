@@ -15,23 +15,25 @@ IREF ----->| bias: mirror bank and switch-gate replica |--> every block
 
 ## Results
 
-Every figure below comes from the schematic, because no layout exists yet. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
+The core's figures come from its extracted layout and the other blocks' from their schematics, because only the core is drawn. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
 |---|---|---|---|---|---|
-| Conversion gain, high range | 14.5 dB | 17.1 dB | 11.8 dB | at least 9 dB | conversion |
-| Conversion gain, low range | 9.1 dB | 11.6 dB | 6.7 dB | | conversion |
-| Gain step | 5.4 dB | 5.6 dB | 5.1 dB | 4.5 to 7.5 dB | conversion |
-| IIP3, low range | -4.7 dBm | -6.0 dBm | -3.8 dBm | at least -8 dBm | twotone |
-| Supply rejection, worst of 16 samples | 49.2 dB | | | at least 30 dB | supply |
+| Conversion gain, high range | 14.8 dB | 17.4 dB | 12.2 dB | at least 9 dB | conversion |
+| Conversion gain, low range | 9.2 dB | 11.7 dB | 6.8 dB | | conversion |
+| Gain step | 5.6 dB | 5.7 dB | 5.4 dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | -4.8 dBm | -6.2 dBm | -3.8 dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | 45.6 dB | | | at least 30 dB | supply |
 | S11, high range | -15.6 dB | -15.4 dB | -15.7 dB | at most -8 dB | match |
 | S11, low range | -15.6 dB | -15.5 dB | -15.8 dB | at most -8 dB | match |
 | Supply current | 11.4 mA | | | at most 20 mA | current |
-| Load impedance peaking | 0.23 dB | 0.37 dB | 0.27 dB | at most 1 dB | load |
-| SSB noise figure, estimate | 15.7 dB | 14.8 dB | 16.7 dB | at most 15 dB (stretch) | noise |
-| LO feedthrough, worst of 8 samples | -41.4 dBc | | | at most -40 dBc (stretch) | conversion |
+| Load impedance peaking | 0.53 dB | 0.77 dB | 0.37 dB | at most 1 dB | load |
+| SSB noise figure, estimate | 15.4 dB | 14.5 dB | 16.5 dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | -40.8 dBc | | | at most -40 dBc (stretch) | conversion |
 
-The figures come from one whole `signoff run signoff/ingmix.toml` (the CI run of this version), whose verdict is SIGNOFF OPEN. Every binding row is met on the schematic at every corner. The row left open is the real-number model's agreement, because the model is not built yet. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot. The conversion gain row asks for an extracted core, and the core has no layout yet, so the schematic stands in.
+The figures come from one whole `signoff run signoff/ingmix.toml`, the CI run of release two on a clean clone, whose verdict is SIGNOFF OPEN. Every binding row is met at every corner. The row left open is the real-number model's agreement, because the model is not built yet. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench of that run simulated the core's extraction. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot.
+
+The same CI run's `signoff run signoff/core.toml` gives SIGNOFF PASS. The drawn core has no DRC error in either deck, matches its schematic in LVS, and its own load peaking on the core alone is 0.49 dB at tt, 0.69 dB at ss_cold and 0.33 dB at ff_hot, against 1 dB. The design log compares the extracted core with its schematic.
 
 ## Use
 
