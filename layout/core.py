@@ -165,7 +165,6 @@ class Core:
         drain_nets = {unit[0] for unit in units}
         routes = [None] + [("up" if drains_up else "down") if net in drain_nets
                            else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
-        length = len(regions) * Row.REGION + len(gates) * Row.GATE
         return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes)
 
     def loads(self, y_top):
@@ -184,7 +183,7 @@ class Core:
         rows = []
         y_row = y_top - 1.5 - finger_width
         for index, order in enumerate(orders):
-            length = (per_row * fingers + 3) * Row.REGION + (per_row * fingers + 2) * Row.GATE
+            length = Row.span(per_row * fingers)
             # Shift the lower row by one strip so the two rows' output leaders never meet
             shift = index * (Row.REGION + Row.GATE)
             rows.append(self.finger_row("p", -length / 2 + shift, y_row, finger_width, order,
@@ -225,7 +224,7 @@ class Core:
         unit = {"pp": ("out_p", "x_p", "lo_p", 2), "pn": ("out_n", "x_p", "lo_n", 2),
                 "np": ("out_p", "x_n", "lo_n", 2), "nn": ("out_n", "x_n", "lo_p", 2)}
         plan = [[["pp", "np"], ["pn", "nn"]], [["nn", "pn"], ["np", "pp"]]]
-        length = 11 * Row.REGION + 10 * Row.GATE
+        length = Row.span(sum(unit[name][3] for name in plan[0][0]))
         x_left, x_right = -1.0 - length, 1.0 + length + Row.REGION + Row.GATE
         span = (x_left - 25.0, x_right + 25.0)
 
@@ -307,7 +306,7 @@ class Core:
         c = self.canvas
         y_out = {net: self.tracks[net][-1][0] for net in ("out_p", "out_n")}
         for name, x_inner, sign in (("XCpole_a", -3.0, -1), ("XCpole_b", 3.0, 1)):
-            (top, bottom), model, parameters = self.devices[name][0], None, self.devices[name][2]
+            (top, bottom), _, parameters = self.devices[name]
             side = parameters["w"]
             x0 = x_inner if sign > 0 else x_inner - side
             y0 = y_top - side

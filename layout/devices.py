@@ -1,7 +1,7 @@
 """Ingmix device drawing on sky130 layers
 
 Transistor rows, taps, MIM units and via stacks drawn with klayout.db from the
-kit's layers. Poly resistors come from Magic's own generator (see resistors.py).
+kit's layers. Poly resistors come from Magic's own generator (magic_resistors).
 Every coordinate is in micrometres.
 """
 
@@ -106,6 +106,11 @@ class Row:
         self.top_bar = (y + width + 0.19, y + width + 0.46)
         self.bottom_bar = (y - 0.46, y - 0.19)
         self.draw()
+
+    @classmethod
+    def span(cls, fingers):
+        """Length of a row of this many working fingers with a dummy at each end."""
+        return (fingers + 3) * cls.REGION + (fingers + 2) * cls.GATE
 
     def dummy(self, index):
         net = self.gates[index]

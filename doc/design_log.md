@@ -81,6 +81,7 @@ The whole core first passed DRC but not LVS. Each fault below was found with `si
 | Csh top plates open from Rsh | The fourth-metal bar from the resistor head stopped 0.4 um short of the array's column | The bar runs 0.4 um into the column |
 | The lower load row's VDD reached VDD only through its n-well | Its source strips reach a VDD track that joined the Cex plate only through the well taps, which signoff's LVS refuses | The VDD trunk on fourth metal also lands on the Cex plate |
 | out_n shorted to VSS after a pole cap resize | The pole cap's bottom-plate tab sat at its outer corner, where a smaller cap put it on the quad tap's VSS drop | Both tabs sit on the inner side at a fixed place |
+| The quad sat 2.1 um left of the centre line, so out_p and out_n were not mirrored | The quad's row length was typed by hand for an older finger count, 6.5 um against the drawn 4.4 um. LVS and DRC passed, and each switch's centroid still coincided, so only a reading of the script found it | Every row length now comes from Row.span, the same count that draws the row |
 
 The script now also refuses to write a layout in which any nwell, diff, tap, poly, li, first or second metal shape touches a MIM unit (review cases L3 and L7).
 
