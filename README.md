@@ -23,13 +23,13 @@ The core's figures come from its extracted layout and the other blocks' from the
 | Conversion gain, low range | 9.2 dB | 11.7 dB | 6.8 dB | | conversion |
 | Gain step | 5.6 dB | 5.7 dB | 5.4 dB | 4.5 to 7.5 dB | conversion |
 | IIP3, low range | -4.8 dBm | -6.2 dBm | -3.8 dBm | at least -8 dBm | twotone |
-| Supply rejection, worst of 16 samples | 45.6 dB | | | at least 30 dB | supply |
+| Supply rejection, worst of 16 samples | 45.0 dB | | | at least 30 dB | supply |
 | S11, high range | -15.6 dB | -15.4 dB | -15.7 dB | at most -8 dB | match |
 | S11, low range | -15.6 dB | -15.5 dB | -15.8 dB | at most -8 dB | match |
 | Supply current | 11.4 mA | | | at most 20 mA | current |
 | Load impedance peaking | 0.53 dB | 0.77 dB | 0.37 dB | at most 1 dB | load |
 | SSB noise figure, estimate | 15.4 dB | 14.5 dB | 16.5 dB | at most 15 dB (stretch) | noise |
-| LO feedthrough, worst of 8 samples | -40.8 dBc | | | at most -40 dBc (stretch) | conversion |
+| LO feedthrough, worst of 8 samples | -40.7 dBc | | | at most -40 dBc (stretch) | conversion |
 
 The figures come from one whole `signoff run signoff/ingmix.toml`, the CI run of release two on a clean clone, whose verdict is SIGNOFF OPEN. Every binding row is met at every corner. The row left open is the real-number model's agreement, because the model is not built yet. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench of that run simulated the core's extraction. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot.
 

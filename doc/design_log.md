@@ -131,12 +131,12 @@ The row now rests the quad balanced with both gates at 1.0 V, as the specificati
 
 ### Extracted core against its schematic
 
-Each bench of signoff/ingmix.toml ran once on the extracted core, in the CI run of release two (`signoff run signoff/ingmix.toml` on a clean clone of commit 3fa1a9f). The schematic column holds runs of the same version with `--schematic` or `signoff sim ... --samples 0` on the schematic core. Supply rejection was not rerun on the schematic of this version. Its figure there is the first release's.
+Each bench of signoff/ingmix.toml ran once on the extracted core, in the CI run of release two (`signoff run signoff/ingmix.toml` on a clean clone of commit 92787da). The schematic column holds runs of the same version with `--schematic` or `signoff sim ... --samples 0` on the schematic core. Supply rejection was not rerun on the schematic of this version. Its figure there is the first release's.
 
 | Figure | Corner | Schematic core | Extracted core | Moved |
 |---|---|---|---|---|
 | Conversion gain, high range | tt | 15.23 dB | 14.82 dB | -0.41 dB |
-| Conversion gain, high range | ss_cold | 17.90 dB | 17.36 dB | -0.54 dB |
+| Conversion gain, high range | ss_cold | 17.90 dB | 17.37 dB | -0.53 dB |
 | Conversion gain, high range | ff_hot | 12.47 dB | 12.18 dB | -0.29 dB |
 | Gain step | tt | 6.08 dB | 5.64 dB | -0.44 dB |
 | Gain step | ss_cold | 6.31 dB | 5.70 dB | -0.61 dB |
@@ -145,9 +145,9 @@ Each bench of signoff/ingmix.toml ran once on the extracted core, in the CI run 
 | S11, high range | ss_cold | -15.42 dB | -15.42 dB | none |
 | Load peaking | ss_cold | 0.35 dB | 0.77 dB | +0.42 dB |
 | Load peaking | ff_hot | 0.31 dB | 0.37 dB | +0.06 dB |
-| Noise figure, estimate | tt | 15.38 dB | 15.44 dB | +0.06 dB |
-| Supply rejection, worst of 16 | tt | 49.2 dB (first release) | 45.6 dB | -3.6 dB |
-| LO feedthrough, worst of 8 | tt | -41.4 dBc (first release) | -40.8 dBc | +0.6 dB |
+| Noise figure, estimate | tt | 15.38 dB | 15.43 dB | +0.05 dB |
+| Supply rejection, worst of 16 | tt | 49.2 dB (first release) | 45.0 dB | -4.2 dB |
+| LO feedthrough, worst of 8 | tt | -41.4 dBc (first release) | -40.7 dBc | +0.7 dB |
 
 The low-range gain hardly moves (9.15 to 9.18 dB at tt), so the high range carries the whole loss. Its cause is the Csh arrays' bottom-plate capacitance, which loads each side through Rsh while the shunt switch is open, as review case L3 foresaw. The load's plateau near 10 to 20 MHz now stands further above its 44 MHz value, because the wiring adds about 0.2 pF a side to the IF pole.
 
@@ -209,16 +209,16 @@ The high range compresses by 1 dB near -16 dBm and the low range near -13 dBm. A
 
 ## CPU time record
 
-The table below comes from the CI run of release two on a clean clone (commit 3fa1a9f), on eight cores. Each run is one ngspice process on one thread, timed from its deck to the last file of its folder, with up to eight at a time, so each is close to its CPU time. They include about 10 s of model loading. Every bench simulates the core's extraction.
+The table below comes from the CI run of release two on a clean clone (commit 92787da), on eight cores. Each run is one ngspice process on one thread, timed from its deck to the last file of its folder, with up to eight at a time, so each is close to its CPU time. They include about 10 s of model loading. Every bench simulates the core's extraction.
 
 | Bench | Runs | Transients a run | Longest run | Mean run | Sum |
 |---|---|---|---|---|---|
-| conversion | 11 (3 corners, 8 samples) | 2 of 600 ns | 179 s | 167 s | 1837 s |
-| supply | 16 (samples) | 2 of 600 ns | 184 s | 172 s | 2745 s |
-| twotone | 3 | 1 of 600 ns | 102 s | 95 s | 286 s |
-| current | 1 | 1 of 350 ns | 55 s | 55 s | 55 s |
+| conversion | 11 (3 corners, 8 samples) | 2 of 600 ns | 222 s | 202 s | 2225 s |
+| supply | 16 (samples) | 2 of 600 ns | 238 s | 215 s | 3445 s |
+| twotone | 3 | 1 of 600 ns | 118 s | 116 s | 347 s |
+| current | 1 | 1 of 350 ns | 60 s | 60 s | 60 s |
 | match, load, noise | 3 each | none | 1 s | 1 s | 10 s |
 
-Before the rest was drawn, one conversion run at tt on the first extraction took 177 s against 98 s on the schematic, both alone on an idle machine with `-j 1` (review case L4). The extraction holds 122 transistors, every finger and dummy, where the schematic holds 30. The quad_cross fault adds one conversion run of 174 s, and signoff/core.toml about 30 s.
+Before the rest was drawn, one conversion run at tt on the first extraction took 177 s against 98 s on the schematic, both alone on an idle machine with `-j 1` (review case L4). The extraction holds 122 transistors, every finger and dummy, where the schematic holds 30. The quad_cross fault adds one conversion run of 184 s, and signoff/core.toml about 30 s.
 
-CI's shell sums the CPU time of every process it ran with `times`: 85 min 4 s of user and 25 s of system time, 1.42 CPU-hours against the 2.5 allowed. `make test` took 868 s of wall time, and the whole of .ci/run 872 s. On 2 cores the same work needs about 43 minutes of simulation.
+CI's shell sums the CPU time of every process it ran with `times`: 104 min 31 s of user and 33 s of system time, 1.75 CPU-hours against the 2.5 allowed. `make test` took 1044 s of wall time, and the whole of .ci/run 1049 s. On 2 cores the same work needs about 53 minutes of simulation. The same runs vary from one CI run to the next. Three CI runs of release two on this machine, with the CPU sum printed, gave 85, 93 and 105 CPU-minutes, and this record keeps the largest.
