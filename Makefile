@@ -9,12 +9,13 @@ CROSSINGS := ss_hot_lowvdd ff_hot_lowvdd ff_cold_highvdd
 # The layout scripts need the klayout Python package
 PYTHON ?= python3
 
-.PHONY: all test unit layout plots signoff conversion bench blocks headroom compression crossings lock clean
+.PHONY: all test unit layout plots signoff conversion bench blocks headroom compression crossings lock clean model-test datasheet
 
 all: test
 
-# Run the unit tests, draw the core, then every sign-off check
-test: unit layout signoff
+# Run the unit tests and the model's testbench, draw the core, then every
+# sign-off check
+test: unit model-test layout signoff
 
 unit:
 	@echo "make: unit tests of the measurement"
@@ -71,6 +72,20 @@ crossings: layout
 	  echo "make: conversion at $$corner"; \
 	  signoff sim $(CROSSINGS_CONFIG) conversion --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
 	done
+
+# Build the real-number model and run its self-checking testbench
+model-test:
+	@echo "make: model testbench"
+	mkdir -p build/model
+	iverilog -g2012 -o build/model/ingmix_tb.vvp model/ingmix.sv model/ingmix_tb.sv
+	vvp -n build/model/ingmix_tb.vvp +ingmix_params=tests/cases/model_params.txt
+
+# Plot the datasheet's figures from a finished sign-off run
+# It reads the run and runs the model, so run make signoff first. RUN=FOLDER
+# takes another run folder.
+datasheet:
+	@echo "make: datasheet plots"
+	python3 doc/datasheet_plots.py $(RUN)
 
 # Compare the limits with the locked copy
 lock:
