@@ -363,6 +363,7 @@ def plot_corners(rows, limits, caption):
 def main():
     parser = argparse.ArgumentParser(description="Plot the datasheet's figures from a sign-off run of signoff/ingmix.toml.")
     parser.add_argument("run", nargs="?", help=f"the run folder (default {DEFAULT_RUN} of the project)")
+    parser.add_argument("--name", help="the run's name in the captions (default: its folder)")
     parser.add_argument("--jobs", type=int, default=MOST_JOBS, choices=range(1, MOST_JOBS + 1),
                         help=f"model runs at a time (default {MOST_JOBS})")
     arguments = parser.parse_args()
@@ -382,7 +383,7 @@ def main():
     bench = read_windows(read_figures(log_path), log_path)
     limits = read_limits()
     netlist = describe_netlist(run, parameters, values)
-    source = name_run(run)
+    source = arguments.name or name_run(run)
 
     # Plot the model at the typical corner
     program = compile_model()

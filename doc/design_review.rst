@@ -87,8 +87,7 @@ Second review
 -------------
 
 A second reading of the plan against the specification found two cases, both
-in the real-number model, which is not built yet. Each rule below is part of the
-model's description in signoff/pending, so the model is built to it.
+in the real-number model, before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -106,10 +105,14 @@ model's description in signoff/pending, so the model is built to it.
        model would show near-perfect rejection where a mixer that just meets
        30 dB passes 0.63 mV for a 20 mV tone, and no row would notice.
      - high
-     - Take the coefficient from VDD-driven block runs with the LO switching
-       and fixed-seed mismatch at each corner, the worst sample in each range,
-       and compare it with the supply bench.
-     - not built yet (model, release three)
+     - Take the coefficient from VDD-driven runs and size it from the supply
+       row's worst mismatch sample. Built as a bound: the matched netlist's
+       differential ripple plus 1 % of its common-mode ripple at the IF pins,
+       from an .ac of VDD with the quad balanced, because mismatch samples
+       exist only at tt (case L5).
+     - model bench, which prints supply_gain_high and supply_gain_low at every
+       corner; the design log compares them with the supply bench and with a
+       transient with the LO switching
    * - M2
      - The model's compression curve would come from a DC sweep of the Gm
        half, which clips only at 0.6 mA. Each switch pair carries 0.3 mA once
@@ -120,8 +123,9 @@ model's description in signoff/pending, so the model is built to it.
      - Fit the curve from large-signal runs that include the balun, bleed
        sources, quad, load and buffer, and check it against a whole-chain
        input level sweep in both ranges.
-     - make compression (whole-chain sweep, recorded in the design log);
-       model not built yet
+     - model bench, which fits the curve to its own whole-chain transient at
+       three levels in both ranges; make compression (whole-chain sweep),
+       compared with the model in the design log
 
 Review of the first landing
 ---------------------------
@@ -181,16 +185,24 @@ make. Each case below names the run or test that shows its fix.
      - A command bench can't pick the worst mismatch sample at ss_cold and
        ff_hot, because samples exist only at the typical corner.
      - high (model)
-     - Release three: the model bench states its method.
-     - not built yet (model, release three)
+     - The model bench states its method in model/characterise.py. The supply
+       coefficient is a bound, the matched netlist's differential ripple plus
+       1 % of the common-mode ripple at the IF pins, where 0.8 % covers the
+       supply row's worst of 16 samples at tt.
+     - model bench at every corner; the design log compares its coefficient
+       with the supply bench
    * - L6
      - A schematic slip in the drawn core no longer reaches the extracted
        netlist, and small slips elsewhere move no row.
      - high (fault)
      - quad_cross now patches ip/core.spice and layout/core.py alike, so the
-       slip reaches the extraction and LVS still matches. The fault that
-       moves the model is release three.
-     - the quad_cross fault of signoff/ingmix.toml; model_fault pending
+       slip reaches the extraction and LVS still matches.
+       sink_replica_width types the RF balun's sink replica ten times too
+       wide, so the common-gate device runs at a tenth of its current. The
+       balun stays a schematic, s11_high catches it at every corner, and the
+       design log records how far it moves the model.
+     - the quad_cross and sink_replica_width faults of
+       signoff/ingmix.toml
    * - L7
      - A MIM may not straddle nwell, diff, tap, poly, li or met1 (capm.10),
        and neither deck of signoff checks it.

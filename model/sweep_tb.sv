@@ -28,13 +28,6 @@ module sweep_tb;
   real if_cos, if_sin, ripple_cos, ripple_sin;
   integer samples, bad_samples;
 
-  // Test a real for NaN or infinity
-  function automatic bit finite(input real x);
-    reg [63:0] bits;
-    bits = $realtobits(x);
-    return bits[62:52] != 11'h7ff;
-  endfunction
-
   // Read a real plusarg with its default
   function automatic real option(input string name, input real fallback);
     real x;
@@ -88,8 +81,9 @@ module sweep_tb;
       vdd = model.vdd_v + vdd_ripple_v * $sin(2.0 * PI * ripple_hz * t);
 
       // Check every output sample
+      // x - x is 0 for every finite x and NaN for NaN or infinity.
       v = if_p - if_n;
-      if (!finite(v)) bad_samples++;
+      if ((v - v) != 0.0) bad_samples++;
 
       // Sum the window's DFT terms
       if ($realtime >= window_start_ns) begin

@@ -30,10 +30,15 @@ The core's figures come from its extracted layout and the other blocks' from the
 | Load impedance peaking | 0.53 dB | 0.77 dB | 0.37 dB | at most 1 dB | load |
 | SSB noise figure, estimate | 15.4 dB | 14.5 dB | 16.5 dB | at most 15 dB (stretch) | noise |
 | LO feedthrough, worst of 8 samples | -40.7 dBc | | | at most -40 dBc (stretch) | conversion |
+| Model against transistors, worse range | 0.07 dB | 0.18 dB | 0.10 dB | at most 0.5 dB | model |
 
-The figures come from one whole `signoff run signoff/ingmix.toml`, the CI run of release two on a clean clone, whose verdict is SIGNOFF OPEN. Every binding row is met at every corner. The row left open is the real-number model's agreement, because the model is not built yet. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench of that run simulated the core's extraction. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot.
+The figures come from `signoff run signoff/ingmix.toml --release` on commit 3773f07, on a clean clone, whose last line is `SIGNOFF PASS ingmix: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Every binding row is met at every corner, and both planted circuit faults are caught. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench of that run simulated the core's extraction. The model row compares the real-number model, characterised at each corner by the model bench, with that bench's own whole-chain transient. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot.
 
-The same CI run's `signoff run signoff/core.toml` gives SIGNOFF PASS. The drawn core has no DRC error in either deck, matches its schematic in LVS, and its own load peaking on the core alone is 0.49 dB at tt, 0.69 dB at ss_cold and 0.33 dB at ff_hot, against 1 dB. The design log compares the extracted core with its schematic.
+The same commit's `signoff run signoff/core.toml --release` ends in `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`. The drawn core has no DRC error in either deck, matches its schematic in LVS, and its own load peaking on the core alone is 0.49 dB at tt, 0.69 dB at ss_cold and 0.33 dB at ff_hot, against 1 dB. The design log compares the extracted core with its schematic, and doc/datasheet.md gives the curves.
+
+## Real-number model
+
+model/ingmix.sv is a real-number SystemVerilog model of Ingmix for Icarus Verilog (`iverilog -g2012`), for the tuner's chip simulations. It carries the gain of each range, a third-order term with its compression curve, the supply-to-output coefficient and the IF response, and reads every figure from a parameter file named by `+ingmix_params=PATH`. The model bench of signoff/ingmix.toml (model/characterise.py) writes that file at each corner from block runs on the core's extraction, runs the model on the conversion stimulus and compares it with a whole-chain transient of its own. doc/datasheet.md describes the model's pins, its equations and its limits.
 
 ## Use
 
@@ -43,13 +48,13 @@ Run the conversion bench at the typical corner, which prints the gain in both ra
 make conversion
 ```
 
-Run the tests (the unit tests of the measurement, the core's drawing, then both sign-off configurations):
+Run the tests (the unit tests of the measurement and the model, the model's testbench, the core's drawing, then both sign-off configurations):
 
 ```
 make test
 ```
 
-`make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner. `make crossings` runs the conversion bench at three corners that the locked ones miss, and `make compression` sweeps the input level. These four run outside CI, and the design log keeps their results.
+`make model-test` runs the model's self-checking testbench alone, and `make bench BENCH=model CORNER=tt` characterises the model at one corner and compares it with the transistors. `make datasheet RUN=FOLDER` draws the datasheet's plots from a finished sign-off run. `make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner. `make crossings` runs the conversion bench at three corners that the locked ones miss, and `make compression` sweeps the input level. These four run outside CI, and the design log keeps their results.
 
 ## Ports
 
@@ -64,7 +69,7 @@ make test
 
 ## Tools
 
-The project needs ngspice, Magic and Netgen, the sky130A kit under `$PDK_ROOT`, python3 with numpy, pytest and the klayout package, and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and its own row. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits on the core's extraction and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
+The project needs ngspice, Magic and Netgen, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, python3 with numpy, pytest and the klayout package (and matplotlib for `make datasheet`), and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and its own row. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits on the core's extraction and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
 
 ## Drawn core
 
@@ -80,7 +85,8 @@ layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with kla
 | layout/ | the core's layout script, its device helpers and the plot script |
 | benches/ | the sign-off decks, and blocks/ with each block's own bench |
 | measure/ | the spectrum measurement and noise estimate that the decks' post scripts run |
+| model/ | the real-number model, its testbench and sweep runner, and the model bench's characterisation with its decks |
 | signoff/ | core.toml, ingmix.toml, the locked limits and the pending list |
 | crossings/ | the configuration of the corners that the locked three miss, for `make crossings` |
 | tests/ | unit tests, cases/ (own inputs) and faults/ (planted faults) |
-| doc/ | the design review, the design log and the layout picture |
+| doc/ | the datasheet with its plots and their script, the design review, the design log and the layout picture |

@@ -151,6 +151,83 @@ Each bench of signoff/ingmix.toml ran once on the extracted core, in the CI run 
 
 The low-range gain hardly moves (9.15 to 9.18 dB at tt), so the high range carries the whole loss. Its cause is the Csh arrays' bottom-plate capacitance, which loads each side through Rsh while the shunt switch is open, as review case L3 foresaw. The load's plateau near 10 to 20 MHz now stands further above its 44 MHz value, because the wiring adds about 0.2 pF a side to the IF pole.
 
+## Release three, the model
+
+The figures below come from `signoff sim signoff/ingmix.toml model --corner tt,ss_cold,ff_hot --samples 0`, the model bench alone, on the core's extraction and the other blocks' schematics, unless a paragraph names another run.
+
+### Model gain from ideal current sources
+
+The first model bench drove the quad with ideal current sources at the x nodes for its switching gain and took the front end's transconductance from an .ac with the quad held switched. The model's gain came out 0.56 dB above the whole chain's in the high range at tt, and 0.48 dB in the low range, against 0.5 dB. A whole-chain transient with ammeters between the Gm and the core showed where it went. During switching the Gm delivers 7.05 mS of RF loop current per pin volt into the core, 0.6 dB less than the 7.58 mS that the .ac gave. The switching gain, referred to that delivered current, agreed with the current-source run to 0.07 dB. The RF current that is lost charges the x nodes while the switches change over, and the Gm's output impedance decides how much of it, which an ideal current source hides.
+
+Fix: the quad run drives the real Gm at its gates, and its switching gain is referred to the Gm's Norton current, the short-circuit transconductance from the .ac times the gate voltage of the run. That left 0.47 dB in the high range. The balun's gain to the Gm gates was 3.91 with the x nodes shorted, 3.75 with the Gm driving the quad held switched and 3.71 in the whole chain, because the x nodes' swing puts Miller load on the gates. The .ac now takes the balun's gain with the quad held switched and the Gm's transconductance with the x nodes shorted. The model's worst error is 0.18 dB, at ss_cold.
+
+### Supply runs with the quad held switched
+
+The first .ac of VDD held the quad switched, as the load and front-end runs do, and gave 36 mV/V of differential ripple at 40 MHz in the high range, 29 dB of rejection. The balun's two sides take the supply differently (a common-gate side and a common-source side), so part of the ripple reaches the Gm gates as a differential signal. A switching quad sends that current to 888 MHz plus and minus 40 MHz, but a quad held one way passes it straight to the IF. Fix: the supply runs hold the quad balanced, which passes the Gm's common mode as the switching quad does on average and sends its differential current to neither output.
+
+### Model against transistors
+
+| Corner | Model, high | Transistors, high | Model, low | Transistors, low | Worse error |
+|---|---|---|---|---|---|
+| tt | 14.86 dB | 14.83 dB | 9.12 dB | 9.19 dB | 0.07 dB |
+| ss_cold | 17.28 dB | 17.37 dB | 11.49 dB | 11.67 dB | 0.18 dB |
+| ff_hot | 12.28 dB | 12.19 dB | 6.78 dB | 6.78 dB | 0.10 dB |
+
+The transistor figures are the first window of the bench's own whole-chain transient at -30 dBm. They agree with the conversion bench of the release two CI run to 0.01 dB at tt (14.82 and 9.18 dB).
+
+### Chain transient step
+
+The bench's whole-chain transients cap the time step at 20 ps, where the sign-off decks let it fall to 10 ps. On the schematic at tt the three windows' gains moved by 0.02 dB at a 40 ps cap against 10 ps, and the relative gains by 0.01 dB, because linear interpolation of a 932 MHz tone on a coarse grid reads its amplitude low. A 40 ps cap ran in 71 s where 10 ps took over four minutes. The bench uses 20 ps, where the reading is about 0.01 dB low.
+
+### Compression curve
+
+The model's curve is a cubic that flattens at its peak, with one coefficient a range. The bench fits it to the gains of the whole chain's windows at -18 and -12 dBm, relative to the -30 dBm window. A cubic fits the -12 dBm window within 0.06 dB at every corner and reads 0.02 to 0.24 dB too little compression at -18 dBm, because the chain's gain bends later and then harder than a cubic's.
+
+| Corner | Range | Transistors at -18 dBm | Model at -18 dBm | Transistors at -12 dBm | Model at -12 dBm |
+|---|---|---|---|---|---|
+| tt | high | -0.68 dB | -0.55 dB | -2.71 dB | -2.72 dB |
+| tt | low | -0.38 dB | -0.34 dB | -1.59 dB | -1.59 dB |
+| ss_cold | high | -1.12 dB | -0.87 dB | -4.25 dB | -4.31 dB |
+| ss_cold | low | -0.54 dB | -0.47 dB | -2.34 dB | -2.36 dB |
+| ff_hot | high | -0.49 dB | -0.43 dB | -2.02 dB | -2.04 dB |
+| ff_hot | low | -0.29 dB | -0.27 dB | -1.22 dB | -1.22 dB |
+
+`make compression` at tt, which sweeps the whole chain through five levels in ten transients, is compared with the model under Compression record below.
+
+### Supply coefficient
+
+A matched netlist gives almost no differential ripple, and a command bench runs without mismatch at ss_cold and ff_hot (review case L5). The model's coefficient is therefore a bound, stated in model/characterise.py: the matched netlist's differential ripple plus 1 % of the common-mode ripple at the IF pins, both from an .ac of VDD at 40 MHz with the quad balanced. The supply row's worst of 16 samples at tt in the release two CI run, 45.0 dB or 5.6 mV/V, is 0.8 % of the 0.70 V/V of common mode that the extracted netlist shows there, and the 1 % rounds that up.
+
+A transient of the supply bench's stimulus on the extracted netlist at tt, LO switching and no mismatch, gave 0.675 V/V of common mode in both ranges against 0.698 V/V from the .ac, and 3.5 mV/V (high) and 0.1 mV/V (low) of differential ripple against 2.7 and 0.2 mV/V from the .ac.
+
+| Corner | Model, high | Model, low | Supply bench, worst sample |
+|---|---|---|---|
+| tt | 40.3 dB | 42.9 dB | 45.0 dB |
+| ss_cold | 40.3 dB | 43.5 dB | no samples |
+| ff_hot | 40.2 dB | 42.2 dB | no samples |
+
+The model's rejection is the coefficient's inverse for a 20 mV tone. It sits 4.8 dB under the worst sample at tt, and 10 dB above the specification's 30 dB at every corner.
+
+### The fault that moves the model
+
+sink_replica_width (tests/faults/sink_replica_width.patch) types the RF balun's sink replica 22.2 um wide for 2.22 um. The balun stays a schematic, so the slip reaches every bench, where a schematic slip in the drawn core would not reach its extraction (review case L6). The balun's block bench at tt (`signoff sim signoff/ingmix.toml block_rf_balun --corner tt` on a patched copy) shows what it does. The common-gate drain rises from 1.41 to 1.76 V, so the common-gate device carries about 0.18 mA for its 2 mA, the balun draws 2.38 mA for 4.16 mA, and S11 rises from -15.6 to -3.3 dB. The match bench reads -3.25, -3.21 and -3.22 dB at tt, ss_cold and ff_hot against -8 dB, so s11_high catches it at every corner in a few seconds. A width typed ten times too small in the common-gate devices left S11 at -11.8 dB, and a decimal slip in the common-gate load resistor at -8.1 dB at ff_hot, so neither serves as the fault.
+
+The model bench on the patched copy at tt (`signoff sim signoff/ingmix.toml model --corner tt`) moves the model as follows:
+
+| Figure | Design | With the fault |
+|---|---|---|
+| frontend_high_s | 8.46 mS | 5.04 mS |
+| frontend_low_s | 5.97 mS | 3.54 mS |
+| Balun gain to the Gm gates, high range | 3.75 | 2.23 |
+| rf_dc_v | 0.373 V | 0.537 V |
+| c3_high_per_v2 | 55.6 | 30.0 |
+| c3_low_per_v2 | 34.5 | 25.1 |
+| Model gain, high and low | 14.86 and 9.12 dB | 10.34 and 4.57 dB |
+| Transistor gain, high and low | 14.83 and 9.19 dB | 10.28 and 4.62 dB |
+| gain_error_db | 0.07 dB | 0.06 dB |
+
+The model follows the faulted circuit, as it should, so model_gain still passes, and the row that catches the slip is s11_high.
+
 ## Crossings record
 
 The locked corners pair slow with cold and fast with hot. `make crossings` runs the conversion bench once, outside CI, at three corners that they miss, each with the resistors and capacitors set against the transistors. The corners are in crossings/ingmix.toml, which includes signoff/ingmix.toml and adds them. The figures below come from that run on the extracted core of release two, with the other blocks on their schematics and no mismatch.
@@ -195,17 +272,17 @@ Every device is in saturation at every corner at the operating point. The Gm dev
 
 ## Compression record
 
-`make compression` sweeps the available RF power at tt in both ranges through the whole chain (transistors, LO running) and prints the conversion gain at each level. The run below was made before the IF pole cap was added, so its small-signal gains are about 0.2 dB above the conversion bench's.
+`make compression` sweeps the available RF power at tt in both ranges through the whole chain (transistors, LO running, the core's extraction) and prints the conversion gain at each level. The run below was made on release three's design, and took 18 minutes of CPU on one core. The model column runs model/sweep_tb.sv on the parameters that the model bench wrote at tt, at the pin amplitude that the bench's own chain transient measured at each level (interpolated between its three windows).
 
-| Available power | High range | Low range |
-|---|---|---|
-| -30 dBm | 14.67 dB | 9.02 dB |
-| -24 dBm | 14.54 dB | 8.94 dB |
-| -20 dBm | 14.28 dB | 8.79 dB |
-| -16 dBm | 13.62 dB | 8.38 dB |
-| -12 dBm | 12.03 dB | 7.35 dB |
+| Available power | High range, transistors | High range, model | Low range, transistors | Low range, model |
+|---|---|---|---|---|
+| -30 dBm | 14.82 dB | 14.86 dB | 9.18 dB | 9.12 dB |
+| -24 dBm | 14.69 dB | 14.75 dB | 9.11 dB | 9.05 dB |
+| -20 dBm | 14.41 dB | 14.53 dB | 8.96 dB | 8.92 dB |
+| -16 dBm | 13.72 dB | 13.93 dB | 8.57 dB | 8.55 dB |
+| -12 dBm | 12.10 dB | 12.14 dB | 7.58 dB | 7.53 dB |
 
-The high range compresses by 1 dB near -16 dBm and the low range near -13 dBm. A DC sweep of the Gm half alone would place the clipping of the 0.6 mA Gm current near -12.5 dBm in the high range. Each switch pair carries only the 0.3 mA that the bleed sources leave, so the whole chain compresses about 3.5 dB earlier. The real-number model must take its compression curve from the whole chain for this reason.
+The high range compresses by 1 dB near -16 dBm and the low range near -13 dBm. The model follows the transistors within 0.21 dB at every level, and its worst is at -16 dBm in the high range, where the chain's gain bends harder than a cubic's. A DC sweep of the Gm half alone would place the clipping of the 0.6 mA Gm current near -12.5 dBm in the high range. Each switch pair carries only the 0.3 mA that the bleed sources leave, so the whole chain compresses about 3.5 dB earlier, which is why the model takes its curve from the whole chain.
 
 ## CPU time record
 
@@ -222,3 +299,8 @@ The table below comes from the CI run of release two on a clean clone (commit 92
 Before the rest was drawn, one conversion run at tt on the first extraction took 177 s against 98 s on the schematic, both alone on an idle machine with `-j 1` (review case L4). The extraction holds 122 transistors, every finger and dummy, where the schematic holds 30. The quad_cross fault adds one conversion run of 184 s, and signoff/core.toml about 30 s.
 
 CI's shell sums the CPU time of every process it ran with `times`: 104 min 31 s of user and 33 s of system time, 1.75 CPU-hours against the 2.5 allowed. `make test` took 1044 s of wall time, and the whole of .ci/run 1049 s. On 2 cores the same work needs about 53 minutes of simulation. The same runs vary from one CI run to the next. Three CI runs of release two on this machine, with the CPU sum printed, gave 85, 93 and 105 CPU-minutes, and this record keeps the largest.
+
+### Release three
+
+The model bench adds three runs, one a corner. In `signoff run signoff/ingmix.toml --release` on commit 3773f07 each took 3 s for its .ac, 38 to 42 s for the quad transient (400 ns) and 184 to 195 s for the whole-chain transients (two of 960 ns), about 12 minutes of CPU for the three corners, within the 6 minutes a corner that review case L4 set. The sink_replica_width fault reruns the match bench at three corners, a few seconds each. That release run of both configurations, with `make layout` before it, took 1335 s of wall time on eight cores and 122 min 13 s of user and 42 s of system CPU time, 2.05 CPU-hours. The unit tests and `make model-test`, which CI adds, take about a minute more.
+

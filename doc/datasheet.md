@@ -1,0 +1,117 @@
+# Ingmix datasheet
+
+Ingmix is a double-balanced Gilbert-cell down-conversion mixer for a digital TV tuner on SKY130 (sky130A). It converts the tuner's 932 MHz first IF to a 44 MHz second IF with an 888 MHz LO, from one 1.8 V supply, and offers two gain ranges about 6 dB apart, selected by the RANGE pin.
+
+A common-gate and common-source balun turns the single-ended RF input into a differential drive and sets the 50 ohm match. A degenerated transconductor feeds the switching quad, and bleed sources from VDD carry half of its current so that the switches and loads run at 0.3 mA a side. Each output has a PMOS active load whose gate is tied to its drain through a resistor R and held to VDD by a MIM capacitor Cex. At DC the load is a diode and holds the output common mode without a loop, and at the IF it is R in parallel with the device's output resistance, which sets the gain. The low range switches in more degeneration and a shunt resistor across the outputs. Two source followers drive the IF pins, and an LO balun squares the LO for the switch gates.
+
+## Pins
+
+| Pin | Direction | Level | Note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
+| RF_IN | input | -30 dBm nominal at 932 MHz | 50 ohm match by the common-gate device. The pin sits near 0.37 V, so AC couple the source |
+| LO_IN | input | 0 dBm from 50 ohm at 888 MHz | terminated on chip in 50 ohm and AC coupled |
+| IF_P, IF_N | output | 44 MHz, common mode near 0.32 V at tt | drives 750 ohm differential with 1 pF to VSS on each side |
+| RANGE | input | 1.8 V CMOS | 1 selects the high range, 0 the low range |
+| IREF | input | 100 uA sunk into the pin | from the chip's reference |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Process | SKY130 tt, ss with resistors and capacitors high, ff with both low |
+| RF input | 932 MHz, up to about -16 dBm in the high range for 1 dB of compression |
+| LO input | 888 MHz, 0 dBm available from 50 ohm |
+| IF load | 750 ohm differential, 1 pF to VSS on each pin |
+
+The three sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C).
+
+## Performance
+
+Every figure below comes from `signoff run signoff/ingmix.toml --release` on commit 3773f07, on a clean clone, whose verdict is SIGNOFF PASS. Each bench of that run simulates the core's extraction with the other five blocks as schematics, at tt, ss_cold and ff_hot, and the supply and LO feedthrough rows also on fixed-seed mismatch samples at tt. signoff labels every row "met on the schematic" because five blocks have no layout.
+
+| Row | Limit | Worst | Where | Netlist |
+|---|---|---|---|---|
+| Conversion gain, high range | at least 9 dB | 12.2 dB | ff_hot | extracted core |
+| Conversion gain, high range, typical | at least 9 dB | 14.8 dB | tt | extracted core |
+| Gain step between ranges | 4.5 to 7.5 dB | 5.41 dB | ff_hot | extracted core |
+| IIP3, low range, to available source power | at least -8 dBm | -6.1 dBm | ss_cold | extracted core |
+| Supply rejection, 20 mV at 40 MHz, worse range | at least 30 dB | 45.0 dB | tt, sample 12 of 16 | extracted core |
+| S11 at 932 MHz, high range, 0.3 pF pad | at most -8 dB | -15.4 dB | ss_cold | extracted core |
+| S11 at 932 MHz, low range, 0.3 pF pad | at most -8 dB | -15.5 dB | ss_cold | extracted core |
+| Supply current, LO running | at most 20 mA | 11.4 mA | tt | extracted core |
+| Active-load impedance peaking | at most 1 dB | 0.77 dB | ss_cold | extracted core |
+| Model against transistors, conversion gain, worse range | at most 0.5 dB | 0.18 dB | ss_cold | model against the extracted core |
+| SSB noise figure, high range, an estimate (stretch) | at most 15 dB | 16.5 dB, missed | ff_hot | extracted core, estimate from .noise |
+| LO feedthrough (stretch) | at most -40 dBc | -40.7 dBc | tt, sample 8 of 8 | extracted core |
+
+The gains at each corner, from the same run, are:
+
+| Corner | High range | Low range | Step |
+|---|---|---|---|
+| tt | 14.8 dB | 9.2 dB | 5.64 dB |
+| ss_cold | 17.4 dB | 11.7 dB | 5.71 dB |
+| ff_hot | 12.2 dB | 6.8 dB | 5.41 dB |
+
+The noise figure is an estimate from two .noise runs with the quad held switched, because ngspice has no periodic noise analysis. It is 14.5 dB at ss_cold, 15.4 dB at tt and 16.5 dB at ff_hot, so it misses the 15 dB stretch limit at tt and ff_hot. The same release run of signoff/core.toml gives SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, and its load peaks by at most 0.69 dB on the core alone.
+
+## Area and current
+
+The drawn core (the quad, the active loads with their R and Cex, the range switches and their inverters) is 158,930 um2, most of it the 100 Cex units. The other five blocks are not drawn yet, so the area of the whole IP is not known. The IP draws 11.4 mA from VDD at tt with the LO running.
+
+## Curves
+
+The plots below are generated by doc/datasheet_plots.py (`make datasheet RUN=FOLDER`) from the sign-off run named under Performance and from the model with the parameters that the run's model bench wrote. Each plot names its run in its caption.
+
+Conversion gain against IF frequency, from the model at tt, with the transistors' figures at 44 MHz:
+
+![Gain against IF frequency](gain_vs_if.png)
+
+Compression at tt, the model's curve and the transistors' windows of the model bench:
+
+![Compression](compression.png)
+
+Gain and step over the corners, from the transistors:
+
+![Gain over corners](corners.png)
+
+The drawn core, from layout/plot.py (`make plots`):
+
+![Drawn core](core_layout.png)
+
+## Real-number model
+
+model/ingmix.sv models Ingmix for Icarus Verilog 12 or later (`iverilog -g2012`). Its ports carry volts as reals, except RANGE:
+
+| Port | Type | Meaning |
+|---|---|---|
+| RF_IN | input real | RF pin voltage, bias included |
+| LO_IN | input real | LO pin voltage |
+| VDD | input real | supply voltage |
+| RANGE | input logic | 1 selects the high range |
+| IF_P, IF_N | output real | IF pin voltages |
+
+The model steps every 5 ps (the module parameter STEP_NS). It reads its figures at time 0 from the file that the plusarg `+ingmix_params=PATH` names, and stops with an `ingmix: error:` line on a missing, unknown, repeated or non-finite figure. An unknown RANGE or a NaN input makes both outputs NaN until the inputs are valid again. With r the range that RANGE selects, the model computes:
+
+- the input u = RF_IN - rf_dc_v, bent by a cubic, f(u) = u - c3_r u^3, which flattens at its peak u = 1/sqrt(3 c3_r);
+- the IF current i = (pi/2) switching_gain frontend_r f(u) s, where s is the sign of LO_IN - lo_dc_v;
+- the load voltage through load_ohm_r (1 + s/wz)/((1 + s/wp)(1 + s/wif)), with the load's zero and pole and the IF pole;
+- the output v = HP(s) (buffer_gain v_load + supply_gain_r (VDD - vdd_v)), where HP is the buffer's coupling high-pass, and IF_P, IF_N = if_cm_v plus or minus v/2.
+
+The model bench (`make bench BENCH=model CORNER=tt`) writes the parameter file for a corner as build/signoff/.../spec/model/CORNER/ingmix.params, from these runs on the core's extraction:
+
+| Figure | Run |
+|---|---|
+| frontend_high_s, frontend_low_s | .ac at 932 MHz, the balun's gain to the Gm gates with the quad held switched, times the Gm's short-circuit transconductance |
+| switching_gain | transient with the LO switching and the Gm driven at its gates, the 44 MHz output over the Gm's Norton current and the load |
+| load_ohm, load_zero, load_pole, if_pole of each range | .ac of a differential current into the outputs, 100 kHz to 1 GHz, fitted and held exact at 44 MHz |
+| buffer_gain, buffer_highpass_hz | the same .ac, the IF pins over the outputs |
+| c3_high_per_v2, c3_low_per_v2 | the whole chain's gain at -18 and -12 dBm relative to -30 dBm, one transient a range |
+| supply_gain_high, supply_gain_low | .ac of VDD at 40 MHz with the quad balanced, as a bound (below) |
+| rf_dc_v, if_cm_v, lo_dc_v | operating point and the LO run's mean |
+
+The model's small-signal gain is the product of those block figures, and the bench compares it with the first window of its own whole-chain transient. The model does not carry noise, LO feedthrough, the input match or the LO drive level. It takes the LO as a hard switch, so it holds near 888 MHz and 0 dBm. Its cubic reads up to 0.24 dB too little compression at -18 dBm (ss_cold, high range) and holds within 0.06 dB at -12 dBm. Its supply coefficient is a bound, the matched netlist's differential ripple plus 1 % of the common-mode ripple at the IF pins. That 1 % covers the worst of 16 mismatch samples at tt (0.8 %), so the model shows about 5 dB less rejection than the worst sample.
+
+`make model-test` runs the model's self-checking testbench on tests/cases/model_params.txt. It checks the gain of each range and the step, IIP3 from two tones, the 1 dB compression point, the IF response at 4 and 200 MHz, the supply coefficient, a range change and NaN handling, and ends with `model-test: PASS`. model/sweep_tb.sv drives the model with one tone and prints the IF amplitude and gain of one window, and the datasheet's plots use it.
