@@ -18,7 +18,7 @@ all: test
 test: unit model-test layout signoff
 
 unit:
-	@echo "make: unit tests of the measurement"
+	@echo "make: unit tests of the measurement and the model"
 	python3 -m pytest -v tests
 
 # Draw the core from ip/core.spice into build/gds/core.gds

@@ -304,3 +304,5 @@ CI's shell sums the CPU time of every process it ran with `times`: 104 min 31 s 
 
 The model bench adds three runs, one a corner. In `signoff run signoff/ingmix.toml --release` on commit 3773f07 each took 3 s for its .ac, 38 to 42 s for the quad transient (400 ns) and 184 to 195 s for the whole-chain transients (two of 960 ns), about 12 minutes of CPU for the three corners, within the 6 minutes a corner that review case L4 set. The sink_replica_width fault reruns the match bench at three corners, a few seconds each. That release run of both configurations, with `make layout` before it, took 1335 s of wall time on eight cores and 122 min 13 s of user and 42 s of system CPU time, 2.05 CPU-hours. The unit tests and `make model-test`, which CI adds, take about a minute more.
 
+CI of commit 1beda02, on a clean clone with an empty HOME and eight cores, exited 0. `make test` took 1247 s of wall time (within the 30 minutes), and its shell counted 116 min 30 s of user and 37 s of system CPU time, 1.95 CPU-hours against the 2.5 allowed. On 2 cores the same work needs about an hour. Both configurations ended in SIGNOFF PASS there, with the same figures as the release run.
+
