@@ -15,15 +15,11 @@ sys.path.insert(0, str(ROOT))
 from measure.spectrum import MeasureError, db, read_table, tone  # noqa: E402
 
 RF_HZ = 932e6
-LO_HZ = 888e6
 IF_HZ = 44e6
-SUPPLY_HZ = 40e6
 RANGES = {"high": 1, "low": 0}
 
-# Chain windows of model/chain.sp
-# Each row is the window's start and the envelope's open-circuit peak, in
-# the order of the deck's pwl.
-CHAIN_WINDOWS = [(150e-9, 0.02), (430e-9, 0.0796), (710e-9, 0.1589)]
+# Window starts of model/chain.sp, at -30, -18 and -12 dBm
+CHAIN_STARTS = [150e-9, 430e-9, 710e-9]
 WINDOW_S = 250e-9
 
 # Supply bound
@@ -208,7 +204,7 @@ def chain_windows(path):
     """Pin amplitude and conversion gain of each window of one range."""
     table = read_table(path, ["rf", "ifd"])
     rows = []
-    for start, _ in CHAIN_WINDOWS:
+    for start in CHAIN_STARTS:
         kept = (table["time"] >= start - 1e-13) & (table["time"] <= start + WINDOW_S + 1e-13)
         time_s = table["time"][kept]
         rf = tone(time_s, table["rf"][kept], RF_HZ)

@@ -80,7 +80,7 @@ def write_chain(path, amplitudes, gains_db, swap=False):
     time = np.arange(150e-9, 960e-9 + step / 2, step)
     rf = np.zeros_like(time)
     ifd = np.zeros_like(time)
-    for (start, _), amplitude, gain in zip(characterise.CHAIN_WINDOWS, amplitudes, gains_db):
+    for start, amplitude, gain in zip(characterise.CHAIN_STARTS, amplitudes, gains_db):
         inside = (time >= start - 1e-13) & (time <= start + characterise.WINDOW_S + 1e-13)
         rf[inside] = amplitude * np.sin(2 * math.pi * characterise.RF_HZ * time[inside])
         ifd[inside] = amplitude * 10 ** (gain / 20) * np.cos(2 * math.pi * characterise.IF_HZ * time[inside])
