@@ -62,6 +62,11 @@ def simulate(name, directory, header, netlist):
         raise CharacteriseError(f"ngspice failed on {name}: {failed[0] if failed else 'exit ' + str(done.returncode)}; "
                                 f"see {folder}/run.log")
     say(f"{name} took {time.time() - begun:.0f} s")
+    return folder, read_figures(text)
+
+
+def read_figures(text):
+    """Take the "name = number" lines of a log and skip the rest."""
     values = {}
     for line in text.splitlines():
         words = line.split()
@@ -70,7 +75,7 @@ def simulate(name, directory, header, netlist):
                 values[words[0]] = float(words[2])
             except ValueError:
                 continue
-    return folder, values
+    return values
 
 
 def read_sweep(path, names):
@@ -219,18 +224,28 @@ def gain_error(pairs):
     return max(abs(model - transistor) for model, transistor in pairs)
 
 
-def run_model(directory, parameters, select, amplitude):
-    """Run the model on the conversion stimulus and return its gain."""
-    done = subprocess.run(["vvp", "-n", str(directory / "sweep.vvp"), f"+ingmix_params={parameters}",
-                           f"+range={select}", f"+rf_amplitude_v={amplitude:.9g}"],
-                          cwd=directory, capture_output=True, text=True)
+def compile_sweep(program):
+    """Build the model with its sweep runner."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                           str(ROOT / "model" / "ingmix.sv"), str(ROOT / "model" / "sweep_tb.sv")],
+                          capture_output=True, text=True)
     if done.returncode != 0:
-        raise CharacteriseError(f"the model failed: {done.stdout[-400:]} {done.stderr[-400:]}")
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "gain_db" and words[1] == "=":
-            return float(words[2])
-    raise CharacteriseError(f"the model printed no gain_db: {done.stdout[-400:]}")
+        raise CharacteriseError(f"iverilog failed: {done.stderr.strip()[-400:]}")
+    return program
+
+
+def run_model(program, parameters, select, amplitude, rf_hz=RF_HZ):
+    """Run the model on one RF tone and return its gain."""
+    done = subprocess.run(["vvp", "-n", str(program), f"+ingmix_params={parameters}", f"+range={select}",
+                           f"+rf_amplitude_v={amplitude:.9g}", f"+rf_hz={rf_hz:.9g}"],
+                          cwd=Path(program).parent, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CharacteriseError(f"the model failed at range {select}, {amplitude:.4g} V, {rf_hz:.6g} Hz: "
+                                f"{(done.stdout + done.stderr).strip()[-400:]}")
+    gain = read_figures(done.stdout).get("gain_db")
+    if gain is None:
+        raise CharacteriseError(f"the model printed no gain_db: {done.stdout.strip()[-400:]}")
+    return gain
 
 
 def main():
@@ -294,15 +309,11 @@ def main():
 
     # Run the model in Icarus
     say("compiling the model")
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(directory / "sweep.vvp"),
-                               str(ROOT / "model" / "ingmix.sv"), str(ROOT / "model" / "sweep_tb.sv")],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0:
-        raise CharacteriseError(f"iverilog failed: {compiled.stderr[-400:]}")
+    program = compile_sweep(directory / "sweep.vvp")
     pairs = []
     for name, select in RANGES.items():
         rows = chain[name]
-        model = [run_model(directory, path, select, amplitude) for amplitude, _ in rows]
+        model = [run_model(program, path, select, amplitude) for amplitude, _ in rows]
         figures[f"transistor_gain_{name}_db"] = rows[0][1]
         figures[f"model_gain_{name}_db"] = model[0]
         pairs.append((model[0], rows[0][1]))
