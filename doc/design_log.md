@@ -306,3 +306,5 @@ The model bench adds three runs, one a corner. In `signoff run signoff/ingmix.to
 
 CI of commit 1beda02, on a clean clone with an empty HOME and eight cores, exited 0. `make test` took 1247 s of wall time (within the 30 minutes), and its shell counted 116 min 30 s of user and 37 s of system CPU time, 1.95 CPU-hours against the 2.5 allowed. On 2 cores the same work needs about an hour. Both configurations ended in SIGNOFF PASS there, with the same figures as the release run.
 
+A second CI run, of commit 889fe6c (the same benches, with the model bench's runner shared with the datasheet plots), on a clean clone with an empty HOME and eight cores, exited 0 with SIGNOFF PASS for both configurations and the same figures. `make test` took 1405 s, and the shell counted 136 min 52 s of user and 45 s of system CPU time, 2.29 CPU-hours against 2.5. The same work gave 1.95 CPU-hours in the first run. The sum varies from run to run on this machine, and this record keeps the larger. On 2 cores it needs about 70 minutes. The margin to 2.5 CPU-hours is now about 13 minutes of CPU, so the next bench that adds CI time must take some back.
+
