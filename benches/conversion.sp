@@ -36,7 +36,7 @@ option numdgt=9
 save rf_in if_p if_n xdut.lo_p xdut.lo_n
 
 * Run the high range
-tran 10p 600n 350n
+tran 20p 500n 250n
 linearize rf_in if_p if_n xdut.lo_p xdut.lo_n
 let rf = v(rf_in)
 let ifd = v(if_p) - v(if_n)
@@ -46,7 +46,7 @@ wrdata conversion_high.txt rf ifd lod
 * Run the low range
 alterparam high=0
 reset
-tran 10p 600n 350n
+tran 20p 500n 250n
 linearize rf_in if_p if_n xdut.lo_p xdut.lo_n
 let rf = v(rf_in)
 let ifd = v(if_p) - v(if_n)
