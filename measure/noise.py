@@ -1,15 +1,34 @@
-"""Noise figure estimate from two .noise runs of the held quad."""
+"""Noise figure estimate from the noise deck's runs, built to err high."""
 
 import math
 from pathlib import Path
 
-from .spectrum import MeasureError
+from .spectrum import MeasureError, db, read_table, tone
 
-SWITCHING_GAIN = 2.0 / math.pi
+RF_HZ = 932e6
+LO_HZ = 888e6
+IF_HZ = RF_HZ - LO_HZ
 SOURCE = "rrf"
 REFERENCE = "rnoise_ref"
 FRONT_END = (".xrf.", ".xgm.", ".xbias.")
 IF_SIDE = (".xcore.", ".xlo.", ".xbuf.")
+LO_CHAIN = (".xlo.", ".xbias.")
+CORE_SWITCHES = (".xcore.",)
+SWITCH_MODEL = "nfet"
+HARMONICS = (3, 5, 7)
+
+# Gate difference below which both switches of a pair conduct
+# Past 0.2 V a pair steers more than 94 % of its current at every corner.
+BOTH_CONDUCT_V = 0.2
+
+# Sum of (1/n)^2 over the odd harmonics that no run reaches
+# The odd n from 1 up sum to pi^2/8.
+TAIL_SUM = math.pi ** 2 / 8 - sum(1.0 / n ** 2 for n in (1,) + HARMONICS)
+
+
+def harmonic_weight(order):
+    """Ideal switching gain of a square wave at its odd harmonic, in power."""
+    return (2.0 / (order * math.pi)) ** 2
 
 
 def read_noise(path):
@@ -28,8 +47,26 @@ def read_noise(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-    if "onoise_spectrum" not in values:
-        raise MeasureError(f"{path}: no onoise_spectrum")
+    return values
+
+
+def read_spectrum(path):
+    """A noise table that holds the whole output and input noise."""
+    values = read_noise(path)
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+    return values
+
+
+def read_operating(path, names):
+    """The deck's scalars, each present, finite and positive."""
+    values = read_noise(path)
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path}: no {name}")
+        if not math.isfinite(values[name]) or values[name] <= 0:
+            raise MeasureError(f"{path}: {name} is {values[name]}, not a positive figure")
     return values
 
 
@@ -58,48 +95,119 @@ def device_powers(values):
     return totals
 
 
-def group_power(powers, markers):
-    return sum(power for name, power in powers.items() if any(m in name for m in markers))
+def group_power(powers, markers, model=""):
+    return sum(power for name, power in powers.items()
+               if any(marker in name for marker in markers) and model in name)
 
 
-def source_power(powers):
-    for name, power in powers.items():
-        if name == SOURCE or name.startswith(SOURCE + "."):
-            return power
-    raise MeasureError(f"no noise entry for the source resistor {SOURCE}")
+def named_power(powers, device):
+    matches = [power for name, power in powers.items() if name == device or name.startswith(device + ".")]
+    if not matches:
+        raise MeasureError(f"no noise entry for {device}")
+    return sum(matches)
 
 
 def reference_power(powers):
     """The bench's reference resistor at out_p, which stands where the load R injects."""
-    matches = [power for name, power in powers.items() if name == REFERENCE or name.startswith(REFERENCE + ".")]
-    if not matches or sum(matches) <= 0:
-        raise MeasureError(f"no noise entry for the reference resistor {REFERENCE}, so the IF transfer is unknown")
-    return sum(matches)
+    power = named_power(powers, REFERENCE)
+    if power <= 0:
+        raise MeasureError(f"the reference resistor {REFERENCE} makes no noise, so the IF transfer is unknown")
+    return power
 
 
-def estimate(signal_band, if_band):
-    """SSB noise figure estimate in dB, with the pieces that make it."""
-    rf_powers = device_powers(signal_band)
-    if_powers = device_powers(if_band)
-    transfer = reference_power(if_powers) / reference_power(rf_powers)
-    conversion = SWITCHING_GAIN ** 2 * transfer
+def both_conduct_fraction(gate_difference):
+    """Share of the LO period in which both switches of a pair conduct."""
+    if len(gate_difference) < 16:
+        raise MeasureError("the LO gate record is too short")
+    swing = max(gate_difference) - min(gate_difference)
+    if swing < 2 * BOTH_CONDUCT_V:
+        raise MeasureError(f"the LO swings {swing:.3g} V at the gates, too little to switch the quad")
+    inside = sum(1 for value in gate_difference if abs(value) < BOTH_CONDUCT_V)
+    return inside / len(gate_difference)
 
-    source = source_power(rf_powers)
-    front_end = group_power(rf_powers, FRONT_END)
-    if_side = group_power(if_powers, IF_SIDE)
-    if source <= 0:
+
+def conversion_gain(table):
+    """Differential IF over RF pin voltage, and the time both switches conduct."""
+    signal = tone(table["time"], table["ifd"], IF_HZ)
+    pin = tone(table["time"], table["rf"], RF_HZ)
+    if pin <= 0:
+        raise MeasureError("no RF tone at the pin")
+    return signal / pin, both_conduct_fraction(table["lod"][:-1])
+
+
+def estimate(runs, gain, fraction, operating):
+    """SSB noise factor terms and figure, each referred to the source's own noise.
+
+    runs maps each noise run's name to its values: signal and image at the RF,
+    lo3_lower to lo7_upper at the LO harmonics' sidebands, held and balanced at
+    the IF.
+    """
+    powers = {name: device_powers(values) for name, values in runs.items()}
+    reference_if = reference_power(powers["held"])
+
+    # Refer the source through the measured gain
+    signal = runs["signal"]
+    source_output = named_power(powers["signal"], SOURCE)
+    if source_output <= 0:
         raise MeasureError("source noise is zero")
+    path_gain = (signal["onoise_spectrum"] / signal["inoise_spectrum"]) ** 2
+    source_pin = source_output / path_gain * operating["pin_transfer"] ** 2
+    reference = gain ** 2 * source_pin
 
-    # Count the signal band and the image band alike
-    output = conversion * 2.0 * (source + front_end) + if_side
-    factor = output / (conversion * source)
-    return {
-        "nf_ssb_db": 10.0 * math.log10(factor),
-        "front_end_share": conversion * 2.0 * front_end / output,
-        "if_side_share": if_side / output,
+    # Convert the front end with the ideal switching gain
+    def converted(run, order, with_source):
+        transfer = reference_if / reference_power(powers[run])
+        power = group_power(powers[run], FRONT_END)
+        if with_source:
+            power += named_power(powers[run], SOURCE)
+        return harmonic_weight(order) * transfer * power
+
+    terms = {
+        "front_end_signal": converted("signal", 1, False),
+        "image": converted("image", 1, True),
     }
+    folded = 0.0
+    densest = 0.0
+    for order in HARMONICS:
+        for side in ("lower", "upper"):
+            term = converted(f"lo{order}_{side}", order, True)
+            folded += term
+            if order == HARMONICS[-1]:
+                densest = max(densest, term / harmonic_weight(order))
+    terms["folded_harmonics"] = folded + 2 * densest * harmonic_weight(1) * TAIL_SUM
+    terms["if_side"] = group_power(powers["held"], IF_SIDE)
+
+    # Bound the switching transitions
+    balanced = powers["balanced"]
+    transition = group_power(balanced, LO_CHAIN) + group_power(balanced, CORE_SWITCHES, SWITCH_MODEL)
+    terms["transition"] = fraction * transition
+    terms["gate_resistance"] = (fraction * 4 * operating["gate_ohm"] * operating["switch_gm_s"] ** 2
+                                * operating["reference_ohm"] * reference_if)
+
+    factor = 1.0 + sum(terms.values()) / reference
+    figures = {
+        "nf_ssb_db": 10.0 * math.log10(factor),
+        "gain_db": db(gain),
+        "both_conduct_fraction": fraction,
+    }
+    for name, term in terms.items():
+        figures[name + "_factor"] = term / reference
+    return figures
 
 
 def noise(folder):
     folder = Path(folder)
-    return estimate(read_noise(folder / "noise_rf.txt"), read_noise(folder / "noise_if.txt"))
+    table = read_table(folder / "noise_gain.txt", ["rf", "ifd", "lod"])
+    gain, fraction = conversion_gain(table)
+    operating = read_operating(folder / "noise_ops.txt",
+                               ["pin_transfer", "switch_gm_s", "gate_ohm", "reference_ohm"])
+    runs = {
+        "signal": read_spectrum(folder / "noise_rf.txt"),
+        "image": read_spectrum(folder / "noise_image.txt"),
+        "held": read_spectrum(folder / "noise_if.txt"),
+        "balanced": read_spectrum(folder / "noise_balanced.txt"),
+    }
+    for order in HARMONICS:
+        for side in ("lower", "upper"):
+            runs[f"lo{order}_{side}"] = read_spectrum(folder / f"noise_lo{order}_{side}.txt")
+    return estimate(runs, gain, fraction, operating)
