@@ -18,6 +18,9 @@ RANGES = ("high", "low")
 # Smallest IM3 product that is read as a product, not numerical noise
 IM3_FLOOR_DB = -140.0
 
+# Gain loss that marks the input compression point
+COMPRESSION_DB = 1.0
+
 
 def conversion_range(table):
     """Gain, LO feedthrough and LO gate swing of one range."""
@@ -96,4 +99,53 @@ def supply(folder):
     }
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply, "noise": noise}
+def read_sweep(path):
+    """Read the level sweep as a dict of range to (level in dBm, gain in dB) pairs."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such table")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["range", "level_dbm", "gain_db"]:
+        raise MeasureError(f"{path}: first line is not the header 'range level_dbm gain_db'")
+    sweep = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 3 or fields[0] not in RANGES:
+            raise MeasureError(f"{path}:{number}: expected a range and two numbers, found '{line.strip()}'")
+        try:
+            level, gain = float(fields[1]), float(fields[2])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        sweep.setdefault(fields[0], []).append((level, gain))
+    return sweep
+
+
+def one_db_point(points):
+    """Input level at which the gain falls 1 dB below its value at the lowest level.
+
+    The level is interpolated linearly between the two swept levels that
+    bracket the 1 dB loss.
+    """
+    points = sorted(points)
+    if len(points) < 2:
+        raise MeasureError("the sweep holds fewer than two levels")
+    reference = points[0][1]
+    for (lower, lower_gain), (upper, upper_gain) in zip(points, points[1:]):
+        lower_loss, upper_loss = reference - lower_gain, reference - upper_gain
+        if upper_loss >= COMPRESSION_DB:
+            share = (COMPRESSION_DB - lower_loss) / (upper_loss - lower_loss)
+            return lower + share * (upper - lower)
+    raise MeasureError(f"the gain falls less than {COMPRESSION_DB} dB up to {points[-1][0]:g} dBm")
+
+
+def compression(folder):
+    """Input 1 dB compression point of each range, referred to available source power."""
+    sweep = read_sweep(Path(folder) / "compression.txt")
+    missing = [name for name in RANGES if name not in sweep]
+    if missing:
+        raise MeasureError(f"no sweep for the {', '.join(missing)} range")
+    return {f"p1db_{name}_dbm": one_db_point(sweep[name]) for name in RANGES}
+
+
+BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply, "noise": noise,
+           "compression": compression}

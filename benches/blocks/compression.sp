@@ -34,18 +34,20 @@ save rf_in if_p if_n
 
 * Sweep the level in each range
 * A level of 30 is -30 dBm available, an open-circuit peak of 20 mV from
-* 50 ohm. Each figure is named by range and level, gain_high_m30dbm_db.
+* 50 ohm. Each gain goes to compression.txt as range, level and gain, for the
+* 1 dB point that python3 -m measure compression finds.
+echo "range level_dbm gain_db" > compression.txt
 foreach select 1 0
   alterparam high=$select
   set range = low
   if $select = 1
     set range = high
   end
-  foreach level 30 24 20 16 12
+  foreach level 30 24 20 18 16 14 12 10
     let peak = sqrt(0.4*10^(-$level/10))
     alterparam rf_peak=$&peak
     reset
-    tran 10p 600n 350n
+    tran 20p 500n 250n
     linearize rf_in if_p if_n
 
     * Take one coherent 250 ns window
@@ -57,6 +59,7 @@ foreach select 1 0
     let rf_amplitude = 2*sqrt(mean(rfw*cos(2*pi*932e6*span))^2 + mean(rfw*sin(2*pi*932e6*span))^2)
     let gain_db = db(if_amplitude/rf_amplitude)
     echo "gain_{$range}_m{$level}dbm_db = $&gain_db"
+    echo "$range -$level $&gain_db" >> compression.txt
   end
 end
 .endc
