@@ -110,8 +110,10 @@ let switch_gm_s = 1/mag(v(xdut.x_p))
 echo "switch_gm_s = $&switch_gm_s" >> noise_ops.txt
 
 * Give the gate resistance of one switch
-* Each 10 um gate finger is contacted at both ends in the drawn core.
-echo "gate_ohm = 67" >> noise_ops.txt
+* The drawn quad contacts each 10 um finger at both ends. Its poly, contacts
+* and access runs come to about 95 ohm a switch by the kit's sheet figures,
+* since the extraction carries no resistance.
+echo "gate_ohm = 95" >> noise_ops.txt
 echo "reference_ohm = 1e9" >> noise_ops.txt
 alter @vrf[acmag] = 1
 alter @iprobe_x[acmag] = 0
