@@ -308,3 +308,75 @@ CI of commit 1beda02, on a clean clone with an empty HOME and eight cores, exite
 
 A second CI run, of commit 889fe6c (the same benches, with the model bench's runner shared with the datasheet plots), on a clean clone with an empty HOME and eight cores, exited 0 with SIGNOFF PASS for both configurations and the same figures. `make test` took 1405 s, and the shell counted 136 min 52 s of user and 45 s of system CPU time, 2.29 CPU-hours against 2.5. The same work gave 1.95 CPU-hours in the first run. The sum varies from run to run on this machine, and this record keeps the larger. On 2 cores it needs about 70 minutes. The margin to 2.5 CPU-hours is now about 13 minutes of CPU, so the next bench that adds CI time must take some back.
 
+
+## Release four, figures in operation
+
+Release four makes every figure hold in the state that the mixer runs in, readies the model for chip simulation and starts the layout practice on the core. Its figures come from the core's extraction and the other blocks' schematics, unless a paragraph names another run.
+
+### Time step and settling of the transient benches
+
+Before any bench was added, each transient bench was run at tt with two mismatch samples (`signoff sim signoff/ingmix.toml conversion supply twotone current --corner tt --samples 2 -j 2`) on release three's decks, once as they were (10 ps, 350 ns of settling) and once with a 20 ps step and 250 ns of settling. The limits of the check were 0.05 dB on every figure, and 0.5 dB on supply rejection and LO feedthrough.
+
+| Bench | Figure | Run | 10 ps, 350 ns | 20 ps, 250 ns | Moved |
+|---|---|---|---|---|---|
+| conversion | gain, high range | nominal | 14.824 dB | 14.831 dB | +0.007 dB |
+| conversion | gain, high range | sample 1 | 14.804 dB | 14.811 dB | +0.007 dB |
+| conversion | gain, high range | sample 2 | 14.669 dB | 14.677 dB | +0.008 dB |
+| conversion | gain, low range | nominal | 9.183 dB | 9.190 dB | +0.007 dB |
+| conversion | gain step | nominal | 5.6407 dB | 5.6409 dB | +0.0002 dB |
+| conversion | LO feedthrough | sample 1 | -45.41 dBc | -45.42 dBc | -0.01 dB |
+| conversion | LO feedthrough | sample 2 | -46.60 dBc | -46.63 dBc | -0.03 dB |
+| supply | rejection, worse range | sample 1 | 48.42 dB | 48.48 dB | +0.06 dB |
+| supply | rejection, worse range | sample 2 | 46.18 dB | 46.10 dB | -0.08 dB |
+| current | supply current | nominal | 11.4413 mA | 11.4414 mA | +0.0001 mA |
+| twotone | IIP3, low range | nominal | -4.749 dBm | -4.846 dBm | -0.097 dB |
+| twotone | IIP3, low range | sample 1 | -5.081 dBm | -5.207 dBm | -0.127 dB |
+| twotone | IIP3, low range | sample 2 | -4.941 dBm | -5.000 dBm | -0.059 dB |
+
+The current bench kept its 100 ns of settling and took the 20 ps step alone. Every figure but IIP3 held. IIP3 missed the 0.05 dB, so two more runs of the twotone bench split the change (`signoff sim signoff/ingmix.toml twotone --corner tt --samples 2 -j 3`).
+
+| Twotone run | nominal | sample 1 | sample 2 |
+|---|---|---|---|
+| 10 ps, 350 ns | -4.749 dBm | -5.081 dBm | -4.941 dBm |
+| 10 ps, 250 ns | -4.832 dBm | -5.195 dBm | -4.988 dBm |
+| 20 ps, 350 ns | -4.765 dBm | -5.096 dBm | -4.954 dBm |
+
+The settling, not the step, moves IIP3, because the IM3 products are still settling at 250 ns. The twotone bench therefore steps at 20 ps and keeps 350 ns of settling, and conversion and supply take 250 ns. The noise bench's own gain transient uses the conversion bench's 20 ps and 250 ns. Its gain at tt is 14.828 dB against the conversion bench's 14.831 dB.
+
+### Noise estimate as an upper bound
+
+Release three's estimate scaled the front end by the ideal switching gain 2/pi and the held quad's transfer, which implies 15.85 dB of conversion gain at tt where the conversion bench measures 14.82 dB (review case D2). It also left out the front end's noise folded from the odd LO harmonics, the switches while both conduct, the LO chain and the quad's gate resistance. benches/noise.sp now builds an estimate that errs high, and measure/noise.py prints each term as its share of the noise factor, referred to the source's own noise in the signal band.
+
+- The deck's own 500 ns transient, with the LO running and -30 dBm at the pin, gives the conversion gain from the pin to the IF. The source's noise at the pin, through that gain, is the reference.
+- The front end (balun, Gm and bias) at 932 MHz, and the source and front end at the 844 MHz image, reach the IF through the held quad's transfer scaled to 44 MHz by the reference resistor, with the ideal switching gain (2/pi)^2. The real switching gain is lower, so this errs high by about 1 dB of gain on these terms.
+- Both sidebands of 3, 5 and 7 LO are run the same way with weights (2/(n pi))^2. Harmonics from 9 LO up take the denser 7 LO sideband, with the remaining weight pi^2/8 minus the odd terms up to 7.
+- The loads, their R, the held switches, the LO chain and the buffer reach the IF directly, from a .noise run of the held quad at 44 MHz.
+- A .noise run of the balanced quad (the hold opened, the gates at the LO balun's own bias) gives the switches' and the LO chain's noise at 44 MHz while both switches conduct. It counts for the share of the LO period in which the gates of a pair are within 0.2 V of each other, read from the transient, where beyond 0.2 V a pair steers more than 94 % of its current. The quad's double balance cancels the LO chain's own noise at balance, so the switches make nearly all of this term.
+- Each switch's gate resistance adds 4kT Rg gm^2 for the same share, with Rg of 95 ohm a switch (both ends of each finger contacted, see Layout practice of the core below) and gm bounded by the held switch, which carries the whole tail current. A current probe at x_p reads that gm as 1/Z, 4.37 mS at tt.
+
+The table compares the two recipes on the same netlist at each corner (`signoff sim signoff/ingmix.toml noise --corner C --samples 0` on commit b6c3702 and on commit 4a93353, before the load and layout changes of this release). Each term is its share of the noise factor, so the factor is one plus the terms.
+
+| Term | tt, old | tt, new | ss_cold, old | ss_cold, new | ff_hot, old | ff_hot, new |
+|---|---|---|---|---|---|---|
+| Conversion gain used | 15.85 dB (implied) | 14.83 dB (measured) | | 17.37 dB (measured) | | 12.19 dB (measured) |
+| Front end, signal and image | 21.18 | 27.62 | 17.39 | 22.76 | 26.88 | 34.89 |
+| Source, image | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 | 1.00 |
+| Folded from 3 LO and above | not counted | 2.23 | not counted | 1.79 | not counted | 3.06 |
+| IF side, held quad | 11.76 | 14.87 | 8.93 | 11.28 | 16.20 | 20.50 |
+| Switches and LO chain while both conduct | not counted | 3.73 (18.0 % of the period) | not counted | 3.00 (16.5 %) | not counted | 5.50 (20.7 %) |
+| Quad gate resistance | not counted | 1.40 | not counted | 1.07 | not counted | 2.08 |
+| Noise figure, estimate | 15.43 dB | 17.15 dB | 14.52 dB | 16.22 dB | 16.54 dB | 18.33 dB |
+
+The measured gain alone moves the tt figure by about 0.4 dB, as review case D2 found, and the new terms add 1.3 dB more. The noise_figure stretch row stays missed at every corner and is listed in signoff/pending. The front end still makes about half of the noise factor, which release five works on.
+
+### Input 1 dB compression at each corner
+
+The datasheet's "about -16 dBm for 1 dB of compression" held at tt only (review case D12). `make compression` now sweeps eight levels from -30 to -10 dBm in each range, steps at 20 ps with 250 ns of settling, and its post script (`python3 -m measure compression`) interpolates the input level at which the gain has fallen 1 dB below its -30 dBm value. The run below is `signoff sim signoff/ingmix.toml compression --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit a73d747, before the load and layout changes of this release, and took 730 s of CPU a corner. At tt its gains agree with release three's 10 ps sweep within 0.01 dB at every level that both ran.
+
+| Corner | High range, -30 dBm | High range, P1dB | Low range, -30 dBm | Low range, P1dB |
+|---|---|---|---|---|
+| tt | 14.83 dB | -16.5 dBm | 9.19 dB | -14.0 dBm |
+| ss_cold | 17.37 dB | -18.5 dBm | 11.67 dB | -15.6 dBm |
+| ff_hot | 12.19 dB | -15.2 dBm | 6.78 dB | -13.0 dBm |
+
+ss_cold compresses first, because its higher gain puts more swing on the IF pins, which sit lowest there.
