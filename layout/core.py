@@ -13,13 +13,15 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import Canvas, Row, heads, magic_resistors, mim_unit, snap, tap_strip  # noqa: E402
+from devices import (Canvas, Row, check_cuts, heads, magic_resistors, mim_unit, snap,  # noqa: E402
+                     tap_ring, tap_strip)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UNIT = 30.0     # MIM unit side
 PITCH = 31.2    # MIM unit pitch, capm spacing 1.2
 TRACK = 0.8     # third-metal track width
 STEP = 1.6      # track pitch
+RING = 0.5      # tap ring width
 
 
 def read_schematic(path):
@@ -62,12 +64,16 @@ class Core:
         return y
 
     def drop(self, x, y_from, y_track):
-        """A second-metal strap from y_from to a track, with its via2."""
+        """A second-metal strap from y_from to a track, with two via2 cuts along it."""
         c = self.canvas
         top = max(y_from, y_track + 0.4)
         bottom = min(y_from, y_track - 0.4)
         c.box("m2", x - 0.15, bottom, x + 0.15, top)
-        c.box("via2", x - 0.1, y_track - 0.1, x + 0.1, y_track + 0.1)
+        c.cut_array("via2", x, y_track, 1, 2)
+
+    def land(self, x, y):
+        """A 2 by 2 via3 from a fourth-metal trunk onto a track at x, y."""
+        self.canvas.cut_array("via3", x, y, 2, 2)
 
     def stack(self, lower, upper, x, y, size=1.2):
         """A via stack from lower to upper metal centred at x, y."""
@@ -89,6 +95,16 @@ class Core:
         x0, x1, y0, y1 = row.gate_bar(side)
         self.canvas.box("m1", min(x0, x_to), y0, max(x1, x_to), y1)
         return (y0 + y1) / 2
+
+    def bars_to(self, rows, net, x_to):
+        """Extend every gate bar of net, near and far, to x_to and return their centre ys."""
+        ys = []
+        for row in rows:
+            for side, band, bar_net, x0, x1, y0, y1 in row.bars():
+                if bar_net == net:
+                    self.canvas.box("m1", min(x0, x_to), y0, max(x1, x_to), y1)
+                    ys.append((y0 + y1) / 2)
+        return ys
 
     # Blocks
 
@@ -146,7 +162,7 @@ class Core:
         c.box("m5", -left + 5.0, -3.0, -left + 8.0, height + 3.0)
         c.label("m3", "VDD", 0.0, -9.0)
 
-    def finger_row(self, kind, x, y, finger_width, units, drains_up, top_gate):
+    def finger_row(self, kind, x, y, finger_width, units, drains_up, top_gate, both_ends=False):
         """A row of units between dummies. Each unit is (drain, source, gate, fingers).
 
         A unit runs drain, source, drain and so on, and shares its end strips
@@ -165,7 +181,7 @@ class Core:
         drain_nets = {unit[0] for unit in units}
         routes = [None] + [("up" if drains_up else "down") if net in drain_nets
                            else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
-        return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes)
+        return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes, both_ends)
 
     def loads(self, y_top):
         """Two PMOS rows, the sides alternating unit by unit, one row the mirror of the other."""
@@ -186,20 +202,26 @@ class Core:
             length = Row.span(per_row * fingers)
             # Shift the lower row by one strip so the two rows' output leaders never meet
             shift = index * (Row.REGION + Row.GATE)
+            # Contact the 8 um fingers at both ends, as every finger of 5 um or more
             rows.append(self.finger_row("p", -length / 2 + shift, y_row, finger_width, order,
-                                        drains_up=index == 0, top_gate="gate_p"))
+                                        drains_up=index == 0, top_gate="gate_p", both_ends=True))
             y_row -= finger_width + 5.5
         self.load_rows = rows
         x0, x1 = rows[0].x, rows[0].x + rows[0].length
 
-        # Tie the well beside the rows to the VDD strips
+        # Tie the well beyond the far gate bands to the VDD strips
         y_out_p = rows[0].y - 1.6
         y_out_n = y_out_p - STEP
         y_vdd = rows[1].y - 1.6
-        taps = (rows[0].y + finger_width + 0.9, rows[1].y - 1.3)
+        taps = (rows[0].y + finger_width + 1.3, rows[1].y - 1.8)
         for tap_y in taps:
             tap_strip(c, "n", x0, x1, tap_y)
-        c.box("nwell", x0 - 1.0, rows[1].y - 1.8, x1 + 1.0, rows[0].y + finger_width + 1.9)
+        well = (x0 - 1.0, rows[1].y - 2.3, x1 + 1.0, rows[0].y + finger_width + 2.3)
+        c.box("nwell", *well)
+
+        # Guard the well with a substrate ring, its sides bare where the gate bars cross
+        self.load_ring = (well[0] - 1.1, well[1] - 1.1, well[2] + 1.1, well[3] + 1.1)
+        tap_ring(c, "p", *self.load_ring, width=RING, metal=("top", "bottom"))
         buses = {"out_p": (y_out_p - 0.4, y_out_p + 0.4), "out_n": (y_out_n - 0.4, y_out_n + 0.4)}
         rows[0].route(dict(buses, VDD=(-10.0, -9.2)))
         rows[1].route(dict(buses, VDD=(y_vdd - 0.4, y_vdd + 0.4)))
@@ -239,8 +261,9 @@ class Core:
             # Shift the lower row by one strip so its source leaders pass between the upper row's
             shift = index * (Row.REGION + Row.GATE)
             for island, x in zip(islands, (x_left, 1.0)):
+                # Contact each gate at both ends, lo_p near on top and lo_n near below
                 row = self.finger_row("n", x + shift, y_row, finger_width, [unit[name] for name in island],
-                                      drains_up=index == 0, top_gate="lo_p")
+                                      drains_up=index == 0, top_gate="lo_p", both_ends=True)
                 buses = dict(upper if index == 0 else lower)
                 buses.update(middle)
                 row.route({net: (y - 0.4, y + 0.4) for net, y in buses.items()})
@@ -252,19 +275,30 @@ class Core:
             c.label("m3", net, x_right, y)
 
         # Join the LO gates, lo_p on the left and lo_n on the right
-        for net, side, x in (("lo_p", "top", x_left - 2.0), ("lo_n", "bottom", x_right + 2.0)):
-            ys = [self.bar_to(row, side, x) for row in rows if row.has_gates(side)]
+        # Each net has a near bar at one end of its fingers and a far bar at the other.
+        for net, x in (("lo_p", x_left - 2.0), ("lo_n", x_right + 2.0)):
+            ys = self.bars_to(rows, net, x)
             for y in ys:
                 c.via("m1", "m2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
             c.box("m2", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
             c.label("m2", net, x, sum(ys) / len(ys))
 
-        # Tap the substrate above and below the rows
+        # Guard the quad with a substrate ring, its sides bare where the LO bars cross
+        # The ring keeps 0.14 um of first metal from the LO collectors' via pads
+        clear = rows[0].reach + 0.35
+        ring = (x_left - 1.1, y1 - clear - RING, x_right + 1.1, y0 + finger_width + clear + RING)
+        tap_ring(c, "p", *ring, width=RING, metal=("top", "bottom"))
+        self.quad_ring = ring
+
+        # Tie the load ring to the quad ring at both of its upper corners
+        for x in (ring[0], ring[2] - RING):
+            c.box("m1", x, ring[3] - RING, x + RING, self.load_ring[1] + RING)
+
+        # Reach VSS from the ring's top and bottom on both sides alike
         self.quad_taps = []
-        for y_tap in (y0 + finger_width + 0.9, y1 - 1.4):
-            tap_strip(c, "p", x_left, x_right, y_tap)
-            c.box("m1", x_left - 4.6, y_tap, x_left, y_tap + 0.5)
-            self.quad_taps.append((x_left - 4.2, y_tap + 0.25))
+        for y_tap in (ring[1], ring[3] - RING):
+            c.box("m1", x_left - 4.6, y_tap, x_right + 4.6, y_tap + RING)
+            self.quad_taps += [(x_left - 4.2, y_tap + RING / 2), (x_right + 4.2, y_tap + RING / 2)]
         self.quad_rows = rows
         self.quad_span = (x_left, x_right)
         return lower["out_n"] - TRACK / 2
@@ -274,20 +308,22 @@ class Core:
         c = self.canvas
         rows = self.load_rows
         x0, x1 = rows[0].x, rows[0].x + rows[0].length
-        x_gate_p, x_gate_n = x0 - 2.0, x1 + 2.0
+        # Keep the gate collectors outside the load's tap ring
+        x_gate_p, x_gate_n = self.load_ring[0] - 0.7, self.load_ring[2] + 0.7
         y_stack = -11.6
 
-        # Join each side's gate bars and lift them to the Cex buses
-        for net, side, x in (("gate_p", "top", x_gate_p), ("gate_n", "bottom", x_gate_n)):
-            ys = [self.bar_to(row, side, x) for row in rows]
+        # Join each side's gate bars, near and far, and lift them to the Cex buses
+        for net, x in (("gate_p", x_gate_p), ("gate_n", x_gate_n)):
+            ys = self.bars_to(rows, net, x)
             for y in ys:
                 c.via("m1", "m2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
             self.canvas.box("m2", x - 0.3, min(ys) - 0.3, x + 0.3, y_stack)
             self.stack("m2", "m4", x, y_stack)
         self.trunk("m4", x_gate_p, y_stack, -4.5)
         self.trunk("m4", x_gate_n, y_stack, -7.0)
-        c.via("m4", "m5", x_gate_n - 0.9, -8.6, x_gate_n + 0.9, -6.8)
-        self.trunk("m5", x_gate_n, -8.6, -1.5, width=1.8)
+        # Two via4 cuts, one above the other
+        c.via("m4", "m5", x_gate_n - 0.9, -10.2, x_gate_n + 0.9, -6.8)
+        self.trunk("m5", x_gate_n, -10.2, -1.5, width=1.8)
 
         # Place the gate-drain resistors beside the rows
         y_out_p = self.tracks["out_p"][0][0]
@@ -314,11 +350,11 @@ class Core:
             # Give the bottom plate a tab on the inner side, clear of the capm, for its via2
             x_tab = x_inner + 0.1 * sign - 0.8
             c.box("m3", x_tab, y_top, x_tab + 1.6, y_top + 1.2)
-            c.box("via2", x_tab + 0.7, y_top + 0.5, x_tab + 0.9, y_top + 0.7)
+            c.cut_array("via2", x_tab + 0.8, y_top + 0.7, 1, 2)
             self.drop(x_tab + 0.8, y_top + 0.3, y_out[bottom])
             x_top = x0 + side / 2
             self.trunk("m4", x_top, y0 + side / 2, y_out[top] + 0.4)
-            c.box("via3", x_top - 0.1, y_out[top] - 0.1, x_top + 0.1, y_out[top] + 0.1)
+            self.land(x_top, y_out[top])
         return y_top - max(self.devices[name][2]["w"] for name in ("XCpole_a", "XCpole_b"))
 
     def switches(self, y_top):
@@ -334,7 +370,7 @@ class Core:
             c.label("m3", net, 0.0, y)
         c.label("m3", "VSS", 0.0, y_vss)
         for tap_x, tap_y in self.quad_taps:
-            c.via("m1", "m2", tap_x - 0.3, tap_y - 0.25, tap_x + 0.3, tap_y + 0.25)
+            c.via("m1", "m2", tap_x - 0.45, tap_y - 0.25, tap_x + 0.45, tap_y + 0.25)
             self.drop(tap_x, tap_y, y_vss)
         y_caps = self.pole_caps(y_s["s_n"] - 3.5)
 
@@ -404,12 +440,12 @@ class Core:
             tap_strip(c, "p" if rail == "VSS" else "n", inverter.x, inverter.x + inverter.length, tap_y)
             c.box("m1", inverter.x + inverter.length, tap_y, inverter.x + inverter.length + 1.2, tap_y + 0.5)
             tap = (inverter.x + inverter.length + 0.8, tap_y)
-            c.via("m1", "m2", tap[0] - 0.3, tap[1], tap[0] + 0.3, tap[1] + 0.5)
+            c.via("m1", "m2", tap[0] - 0.45, tap[1], tap[0] + 0.45, tap[1] + 0.5)
             self.drop(tap[0], tap[1] + 0.25, y_rails[rail])
             if rail == "VDD":
                 c.box("nwell", inverter.x - 1.0, tap_y - 0.4, inverter.x + inverter.length + 2.2, inverter.y + inverter.width + 1.2)
         for tap in taps:
-            c.via("m1", "m2", tap[0] - 0.3, tap[1], tap[0] + 0.3, tap[1] + 0.5)
+            c.via("m1", "m2", tap[0] - 0.45, tap[1], tap[0] + 0.45, tap[1] + 0.5)
             self.drop(tap[0], tap[1] + 0.25, y_rails["VSS"])
 
         # Join the rails on fourth metal
@@ -420,7 +456,7 @@ class Core:
                 ys.append(-9.6)
             self.trunk("m4", x, min(ys) - 0.4, max(ys) + 0.4)
             for value in ys:
-                c.box("via3", x - 0.1, value - 0.1, x + 0.1, value + 0.1)
+                self.land(x, value)
         self.placed = placed
         return y_rails["VSS"]
 
@@ -467,6 +503,17 @@ class Core:
             c.box("m3", x_left - 0.5, bottom - 0.5, x_left + width + 0.5, y_top + 0.5)
             c.box("m4", x_left + 0.2, y_top + 0.4, x_left + width - 0.2, y_top + 1.6)
 
+            # Guard the array with a substrate ring 1.5 um from its capm
+            # Third metal keeps 1.34 um from a capm (Magic's capm.11), so the tie lands there.
+            gap = 1.5
+            ring = (x_left - gap - RING, bottom - gap - RING, x_left + width + gap + RING, y_top + gap + RING)
+            tap_ring(c, "p", *ring, width=RING)
+            x_tie = inner + (gap + RING / 2) * sign * -1
+            y_vss = self.tracks["VSS"][0][0]
+            assert ring[1] + 2.0 < y_vss < ring[3] - 2.0, "VSS track beside the Csh ring"
+            c.via("m1", "m3", x_tie - RING / 2, y_vss - 0.6, x_tie + RING / 2, y_vss + 0.6)
+            c.box("m3", min(x_tie, 40.0 * sign), y_vss - TRACK / 2, max(x_tie, 40.0 * sign), y_vss + TRACK / 2)
+
             # Reach the shunt resistor's lower head on fourth metal
             x_strip = inner + 0.4 * sign
             for lower, upper in self.placed[prefix]:
@@ -483,7 +530,7 @@ class Core:
             ys = [y for y, x0, x1 in self.tracks[net]]
             self.trunk("m4", x, min(ys) - 0.4, max(ys) + 0.4)
             for y in ys:
-                self.canvas.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+                self.land(x, y)
             self.canvas.label("m3", net, x, min(ys))
 
     def resistors(self, prefix, x, y_top, direction):
@@ -528,6 +575,7 @@ class Core:
         self.switches(y)
         self.csh_arrays()
         self.check_under_mim()
+        check_cuts(self.layout, self.layout.cell("core"))
         return self
 
     def check_under_mim(self):

@@ -1,8 +1,13 @@
 """Ingmix device drawing on sky130 layers
 
-Transistor rows, taps, MIM units and via stacks drawn with klayout.db from the
-kit's layers. Poly resistors come from Magic's own generator (magic_resistors).
-Every coordinate is in micrometres.
+Transistor rows, taps, tap rings, MIM units and via stacks drawn with
+klayout.db from the kit's layers. Poly resistors come from Magic's own
+generator (magic_resistors). Every coordinate is in micrometres.
+
+The practice of every drawn block lives here. A via on a DC path, and every
+via2 to via4 outside a MIM unit, has two cuts or more (check_cuts refuses a
+lone one). Gate fingers of 5 um or more are contacted at both ends (Row with
+both_ends). Tap rings guard the devices and the MIM arrays (tap_ring).
 """
 
 import klayout.db as db
@@ -63,6 +68,17 @@ class Canvas:
                 x, y = left + column * pitch, bottom + row * pitch
                 self.box(cut, x, y, x + size, y + size)
 
+    def cut_array(self, cut, x, y, columns, rows):
+        """A fixed array of cuts at minimum pitch, centred at x, y."""
+        size, space = CUT[cut], CUT_SPACE[cut]
+        pitch = size + space
+        left = x - (columns * pitch - space) / 2
+        bottom = y - (rows * pitch - space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                cx, cy = left + column * pitch, bottom + row * pitch
+                self.box(cut, cx, cy, cx + size, cy + size)
+
     def via(self, lower, upper, x0, y0, x1, y1):
         """Join metal layers lower..upper over a box, with every cut between."""
         first, last = STACK.index(lower), STACK.index(upper)
@@ -85,26 +101,33 @@ class Row:
     regions lists the net of each source or drain strip from left to right,
     and gates the net of each finger between them. Each gate is contacted
     above ("top") or below ("bottom") the diffusion, where a first-metal bar
-    joins the fingers of one net. Each region strip rises ("up") or falls
-    ("down") on second metal to the bus rows. A finger whose gate net equals
-    both neighbours is a dummy, tied to them above the diffusion.
+    joins the fingers of one net. With both_ends, every working gate is also
+    contacted at its other end, in a far band beyond the near one, so each
+    net has a near bar at one end and a far bar at the other. Each region
+    strip rises ("up") or falls ("down") on second metal to the bus rows. A
+    finger whose gate net equals both neighbours is a dummy, tied to them
+    above the diffusion.
     """
 
     GATE = 0.15
     REGION = 0.50
+    # Contact pad offsets beyond the diffusion edge, near and far band
+    PAD = {"near": 0.16, "far": 0.72}
+    PAD_HEIGHT = 0.33
+    # How far the gate contacts reach beyond the diffusion, one band or two
+    REACH = {False: 0.51, True: 1.07}
 
-    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes):
+    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes, both_ends=False):
         assert len(gates) == len(regions) - 1 == len(sides)
         self.canvas, self.kind = canvas, kind
         self.x, self.y, self.width = x, y, width
         self.regions, self.gates, self.sides, self.routes = regions, gates, sides, routes
+        self.both_ends = both_ends
         self.pitch = self.REGION + self.GATE
         self.length = len(regions) * self.REGION + len(gates) * self.GATE
         self.strip_x = [snap(x + i * self.pitch + self.REGION / 2) for i in range(len(regions))]
         self.gate_x = [snap(x + i * self.pitch + self.REGION + self.GATE / 2) for i in range(len(gates))]
-        # Gate contact band, its first-metal bar, and the strip ends
-        self.top_bar = (y + width + 0.19, y + width + 0.46)
-        self.bottom_bar = (y - 0.46, y - 0.19)
+        self.reach = self.REACH[both_ends]
         self.draw()
 
     @classmethod
@@ -115,6 +138,22 @@ class Row:
     def dummy(self, index):
         net = self.gates[index]
         return self.regions[index] == net == self.regions[index + 1]
+
+    def pad(self, side, band):
+        """The (y0, y1) of a gate contact pad on one side, in one band."""
+        offset = self.PAD[band]
+        if side == "top":
+            y0 = self.y + self.width + offset
+            return y0, y0 + self.PAD_HEIGHT
+        y1 = self.y - offset
+        return y1 - self.PAD_HEIGHT, y1
+
+    def contacts(self, index):
+        """The (side, band) of each contact of a gate."""
+        near = self.sides[index]
+        if self.both_ends and not self.dummy(index):
+            return [(near, "near"), ("bottom" if near == "top" else "top", "far")]
+        return [(near, "near")]
 
     def draw(self):
         c, x, y, w = self.canvas, self.x, self.y, self.width
@@ -133,56 +172,69 @@ class Row:
             c.cuts("via1", sx - 0.075, y + 0.1, sx + 0.075, y + w - 0.1)
             c.box("m2", sx - 0.15, y, sx + 0.15, y + w)
 
-        # Draw each gate with its contact pad
+        # Draw each gate with its contact pads
+        # The poly contacts keep 0.235 um from p diffusion (licon.9)
         for index, gx in enumerate(self.gate_x):
-            top = self.sides[index] == "top"
-            # Keep the poly contact 0.235 um from p diffusion (licon.9)
-            pad_y0 = y + w + 0.16 if top else y - 0.49
-            pad_y1 = pad_y0 + 0.33
-            c.box("poly", gx - self.GATE / 2, y - 0.13 if top else pad_y0,
-                  gx + self.GATE / 2, pad_y1 if top else y + w + 0.13)
-            c.box("poly", gx - 0.165, pad_y0, gx + 0.165, pad_y1)
-            cy = (pad_y0 + pad_y1) / 2
-            c.box("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
-            c.box("li", gx - 0.165, cy - 0.085, gx + 0.165, cy + 0.085)
-            if self.dummy(index):
-                # Tie a dummy's gate to its outer strip on li, and both strips on met2
-                outer = self.strip_x[0] if index == 0 else self.strip_x[-1]
-                c.box("li", min(outer - 0.085, gx), min(y + w, cy - 0.085),
-                      max(outer + 0.085, gx), max(y + w, cy + 0.085))
-                left, right = self.strip_x[index], self.strip_x[index + 1]
-                c.box("m2", left, y + w / 2 - 0.15, right, y + w / 2 + 0.15)
-                continue
-            c.box("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
-            c.box("m1", gx - 0.17, cy - 0.135, gx + 0.17, cy + 0.135)
-        for side, band in (("top", (y + w + 0.14, y + w + 0.51)), ("bottom", (y - 0.51, y - 0.14))):
-            if side in self.sides:
+            pads = [(side, self.pad(side, band)) for side, band in self.contacts(index)]
+            ends = {side: bounds for side, bounds in pads}
+            bottom = ends["bottom"][0] if "bottom" in ends else y - 0.13
+            top = ends["top"][1] if "top" in ends else y + w + 0.13
+            c.box("poly", gx - self.GATE / 2, bottom, gx + self.GATE / 2, top)
+            for side, (pad_y0, pad_y1) in pads:
+                c.box("poly", gx - 0.165, pad_y0, gx + 0.165, pad_y1)
+                cy = (pad_y0 + pad_y1) / 2
+                c.box("licon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+                c.box("li", gx - 0.165, cy - 0.085, gx + 0.165, cy + 0.085)
+                if self.dummy(index):
+                    # Tie a dummy's gate to its outer strip on li, and both strips on met2
+                    outer = self.strip_x[0] if index == 0 else self.strip_x[-1]
+                    c.box("li", min(outer - 0.085, gx), min(y + w, cy - 0.085),
+                          max(outer + 0.085, gx), max(y + w, cy + 0.085))
+                    left, right = self.strip_x[index], self.strip_x[index + 1]
+                    c.box("m2", left, y + w / 2 - 0.15, right, y + w / 2 + 0.15)
+                    continue
+                c.box("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+                c.box("m1", gx - 0.17, cy - 0.135, gx + 0.17, cy + 0.135)
+        for side in ("top", "bottom"):
+            if any(s == side for i in range(len(self.gates)) for s, _ in self.contacts(i)):
+                band = (y + w + 0.14, y + w + self.reach) if side == "top" else (y - self.reach, y - 0.14)
                 c.box("npc", x, band[0], x + self.length, band[1])
 
-        # Join the gates of each net on first metal
+        # Join the gates of each net on first metal, one bar a band
+        for side, band, net, x0, x1, y0, y1 in self.bars():
+            c.box("m1", x0, y0, x1, y1)
+
+    def bars(self):
+        """Every first-metal gate bar as (side, band, net, x0, x1, y0, y1)."""
+        found = []
         for side in ("top", "bottom"):
-            nets = {self.gates[i] for i in range(len(self.gates))
-                    if self.sides[i] == side and not self.dummy(i)}
-            assert len(nets) <= 1, f"one gate net a side, got {nets}"
-            if nets:
-                xs = [self.gate_x[i] for i in range(len(self.gates))
-                      if self.sides[i] == side and not self.dummy(i)]
-                band = self.top_bar if side == "top" else self.bottom_bar
-                c.box("m1", min(xs) - 0.17, band[0], max(xs) + 0.17, band[1])
+            for band in ("near", "far"):
+                members = [i for i in range(len(self.gates)) if not self.dummy(i)
+                           and (side, band) in self.contacts(i)]
+                if not members:
+                    continue
+                nets = {self.gates[i] for i in members}
+                assert len(nets) == 1, f"one gate net a band, got {nets}"
+                xs = [self.gate_x[i] for i in members]
+                pad_y0, pad_y1 = self.pad(side, band)
+                cy = (pad_y0 + pad_y1) / 2
+                found.append((side, band, nets.pop(), min(xs) - 0.17, max(xs) + 0.17,
+                              cy - 0.135, cy + 0.135))
+        return found
 
     def has_gates(self, side):
-        """Whether any working gate of the row is contacted on this side."""
-        return any(self.sides[i] == side and not self.dummy(i) for i in range(len(self.gates)))
+        """Whether any working gate of the row is contacted near on this side."""
+        return any(bar[0] == side and bar[1] == "near" for bar in self.bars())
 
-    def gate_bar(self, side):
-        """The first-metal bar of one side: (x0, x1, y0, y1)."""
-        xs = [self.gate_x[i] for i in range(len(self.gates))
-              if self.sides[i] == side and not self.dummy(i)]
-        band = self.top_bar if side == "top" else self.bottom_bar
-        return min(xs) - 0.17, max(xs) + 0.17, band[0], band[1]
+    def gate_bar(self, side, band="near"):
+        """The first-metal bar of one side and band: (x0, x1, y0, y1)."""
+        for bar_side, bar_band, net, x0, x1, y0, y1 in self.bars():
+            if (bar_side, bar_band) == (side, band):
+                return x0, x1, y0, y1
+        raise KeyError(f"no gate bar at {side} {band}")
 
     def route(self, buses):
-        """Run each strip on second metal to its bus and drop a via there.
+        """Run each strip on second metal to its bus and drop two via2 cuts there.
 
         buses maps a net to the (y0, y1) of its third-metal bus.
         """
@@ -196,7 +248,8 @@ class Row:
                 c.box("m2", sx - 0.15, y + w, sx + 0.15, y1)
             else:
                 c.box("m2", sx - 0.15, y0, sx + 0.15, y)
-            c.box("via2", sx - 0.1, (y0 + y1) / 2 - 0.1, sx + 0.1, (y0 + y1) / 2 + 0.1)
+            # Stack the two cuts along the strip, which is too narrow for two across
+            c.cut_array("via2", sx, (y0 + y1) / 2, 1, 2)
 
 
 def tap_strip(canvas, kind, x0, x1, y0, height=0.5):
@@ -209,6 +262,58 @@ def tap_strip(canvas, kind, x0, x1, y0, height=0.5):
     c.cuts("licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y0 + height - 0.06)
     c.cuts("mcon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y0 + height - 0.06)
     c.box("m1", x0, y0, x1, y0 + height)
+
+
+def tap_ring(canvas, kind, x0, y0, x1, y1, width=0.5, metal=("top", "bottom", "left", "right")):
+    """A substrate (p) or well (n) tap ring with outer corners x0, y0 and x1, y1.
+
+    Every side has li over its tap, tied by licon. The sides named in metal
+    also get mcon and first metal. Leave a side's metal off where gate bars
+    cross it on first metal.
+    """
+    c = canvas
+    implant = "psdm" if kind == "p" else "nsdm"
+    sides = {"bottom": (x0, y0, x1, y0 + width), "top": (x0, y1 - width, x1, y1),
+             "left": (x0, y0 + width, x0 + width, y1 - width),
+             "right": (x1 - width, y0 + width, x1, y1 - width)}
+    for name, (left, bottom, right, top) in sides.items():
+        c.box("tap", left, bottom, right, top)
+        c.box("li", left, bottom, right, top)
+        # Keep the side cuts 0.2 um from the corners, where the other sides' cuts lie
+        if name in ("top", "bottom"):
+            box = (left + 0.12, bottom + 0.06, right - 0.12, top - 0.06)
+        else:
+            box = (left + 0.06, bottom + 0.2, right - 0.06, top - 0.2)
+        c.cuts("licon", *box)
+        if name in metal:
+            c.cuts("mcon", *box)
+            c.box("m1", left, bottom, right, top)
+    grow = 0.13
+    c.box(implant, x0 - grow, y0 - grow, x1 + grow, y0 + width + grow)
+    c.box(implant, x0 - grow, y1 - width - grow, x1 + grow, y1 + grow)
+    c.box(implant, x0 - grow, y0 - grow, x0 + width + grow, y1 + grow)
+    c.box(implant, x1 - width - grow, y0 - grow, x1 + grow, y1 + grow)
+
+
+def check_cuts(layout, cell, names=("via2", "via3", "via4"), least=2):
+    """Refuse a via of fewer than least cuts outside a MIM unit.
+
+    Cuts closer than their minimum spacing plus one grid step belong to one
+    via. The sparse via3 grid of a MIM top plate lies inside its capm and is
+    left out.
+    """
+    capm = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["capm"])))
+    for name in names:
+        print(f"layout: counting {name} cuts")
+        cuts = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+        outside = cuts.not_interacting(capm)
+        grow = int(round(CUT_SPACE[name] / 2 / layout.dbu)) + 1
+        vias = outside.sized(grow).merged()
+        lone = vias.interacting(outside, 1, least - 1)
+        if not lone.is_empty():
+            places = ", ".join(str(polygon.bbox().center().to_dtype(layout.dbu))
+                               for polygon in list(lone.each())[:5])
+            raise ValueError(f"{lone.count()} {name} with fewer than {least} cuts, at {places}")
 
 
 def mim_unit(canvas, x0, y0, side=30.0, plate=True, via_pitch=2.0):
