@@ -415,9 +415,10 @@ class Core:
         c.label("m3", "RANGE", -19.0, y_control["RANGE"])
         for switch, net, x_offset in ((row, "range_high", 1.5), (row_shunt, "range_low", 2.3)):
             x = switch.x - x_offset
-            y_bar = self.bar_to(switch, "top", x)
-            c.via("m1", "m2", x - 0.3, y_bar - 0.3, x + 0.3, y_bar + 0.3)
-            self.drop(x, y_bar, y_control[net])
+            ys = self.bars_to([switch], net, x)
+            for y_bar in ys:
+                c.via("m1", "m2", x - 0.3, y_bar - 0.3, x + 0.3, y_bar + 0.3)
+            self.drop(x, max(ys), y_control[net])
         y = y_control["RANGE"] - 2.0
         inverters = []
         for kind, x, rail in (("n", -8.0, "VSS"), ("p", 5.0, "VDD")):
@@ -469,15 +470,17 @@ class Core:
         c = self.canvas
         finger = self.devices[name][2]["w"] / 2
         y = tracks[nets[1]] - 2.0
+        # Contact the fingers of 5 um or more at both ends
         row = self.finger_row("n", -3.6, y - finger, finger, [(nets[0], nets[1], gate, 2)],
-                              drains_up=True, top_gate=gate)
+                              drains_up=True, top_gate=gate, both_ends=True)
         row.routes = [None] + ["up"] * (len(row.regions) - 2) + [None]
         row.route({net: (value - 0.4, value + 0.4) for net, value in tracks.items()})
         for placed, net in zip(heads, nets):
             for lower, upper in placed:
                 self.head_via(lower)
                 self.drop(lower.center().x, lower.center().y, tracks[net])
-        tap_y = row.y - 1.2
+        # Keep the tap's first metal 0.14 um from the far gate bar
+        tap_y = row.y - row.reach - 0.68
         tap_strip(c, "p", row.x, row.x + row.length, tap_y)
         c.box("m1", row.x + row.length, tap_y, row.x + row.length + 1.2, tap_y + 0.5)
         return row, (row.x + row.length + 0.8, tap_y)

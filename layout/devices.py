@@ -180,6 +180,12 @@ class Row:
             bottom = ends["bottom"][0] if "bottom" in ends else y - 0.13
             top = ends["top"][1] if "top" in ends else y + w + 0.13
             c.box("poly", gx - self.GATE / 2, bottom, gx + self.GATE / 2, top)
+            # Widen the run to a far pad to the pad's width, which cuts its 231 ohm to 82
+            for side, band in self.contacts(index):
+                if band == "far":
+                    near_y0, near_y1 = self.pad(side, "near")
+                    far_y0, far_y1 = self.pad(side, "far")
+                    c.box("poly", gx - 0.165, min(near_y0, far_y0), gx + 0.165, max(near_y1, far_y1))
             for side, (pad_y0, pad_y1) in pads:
                 c.box("poly", gx - 0.165, pad_y0, gx + 0.165, pad_y1)
                 cy = (pad_y0 + pad_y1) / 2
@@ -303,6 +309,9 @@ def check_cuts(layout, cell, names=("via2", "via3", "via4"), least=2):
     left out.
     """
     capm = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS["capm"])))
+    total = sum(db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).count() for name in names)
+    if total == 0:
+        raise ValueError(f"no {', '.join(names)} cut in {cell.name}: nothing to count")
     for name in names:
         print(f"layout: counting {name} cuts")
         cuts = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
