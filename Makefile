@@ -30,7 +30,7 @@ layout:
 plots: layout
 	@echo "make: plotting the layout"
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png --size 700
-	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_devices.png --size 700 --box -50 -146 50 -8
+	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_devices.png --size 700 --box -50 -148 50 -6
 
 # Sign off the drawn core, then the whole mixer on its extraction
 signoff: layout
