@@ -4,6 +4,9 @@ Draws ip/core.spice as build/gds/core.gds. Sizes and unit counts are read
 from the schematic, so the drawing follows it. The Cex array sits on top, the
 active loads, quad and range switches below it, with the Csh arrays on either
 side. The positive side is drawn on the left and mirrored onto the right.
+Substrate tap rings guard the quad, the loads and each Csh array. The script
+refuses a layer below metal 3 under a MIM unit, and a via2 to via4 of one cut
+beside one.
 """
 
 import os

@@ -228,10 +228,6 @@ class Row:
                               cy - 0.135, cy + 0.135))
         return found
 
-    def has_gates(self, side):
-        """Whether any working gate of the row is contacted near on this side."""
-        return any(bar[0] == side and bar[1] == "near" for bar in self.bars())
-
     def gate_bar(self, side, band="near"):
         """The first-metal bar of one side and band: (x0, x1, y0, y1)."""
         for bar_side, bar_band, net, x0, x1, y0, y1 in self.bars():
