@@ -5,8 +5,8 @@ from the schematic, so the drawing follows it. The Cex array sits on top, the
 active loads, quad and range switches below it, with the Csh arrays on either
 side. The positive side is drawn on the left and mirrored onto the right.
 Substrate tap rings guard the quad, the loads and each Csh array. The script
-refuses a layer below metal 3 under a MIM unit, and a via2 to via4 of one cut
-beside one.
+refuses a layer below metal 3 under a MIM unit, and a single-cut via2, via3
+or via4 outside one.
 """
 
 import os
