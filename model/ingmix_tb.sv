@@ -9,10 +9,25 @@ module ingmix_tb;
   localparam integer WINDOW_SAMPLES = 50000;  // WINDOW_NS / STEP_NS
   localparam real PI = 3.14159265358979323846;
 
-  // Pin biases of the parameter file
-  localparam real RF_DC_V = 0.37;
+  // LO bias and supply of the parameter file
   localparam real LO_DC_V = 0.0;
   localparam real VDD_V = 1.8;
+
+  // RF driver bias of the DC check, off the pin's own
+  localparam real RF_OFFSET_V = 0.5;
+
+  // IF period and the largest mean step at a range change
+  localparam real IF_PERIOD_NS = 1e9 / 44e6;
+  localparam real STEP_MOST_V = 0.002;
+  localparam integer PHASES = 8;
+
+  // RF level of the range changes, near the top of the linear range
+  // A shared-state model steps the IF mean by about a tenth of the IF
+  // amplitude with these figures' fast load, so the level is 30 mV.
+  localparam real CHANGE_V = 0.03;
+
+  // Largest LO-rate tone at the IF with an RF driver off 0 V, in dBc
+  localparam real LO_TONE_MOST_DBC = -80.0;
 
   // LO drive
   localparam real LO_HZ = 888e6;
@@ -25,30 +40,39 @@ module ingmix_tb;
   // Each was computed once from the model's continuous-time equations and the
   // figures of tests/cases/model_params.txt, so the bench shares no code with
   // the model.
-  // G(f) = sg gm_r |Z_r(j2 pi f)| bg |HP(j2 pi f)|, the pi/2 cancels a square wave's 2/pi.
-  // Gain at 44 MHz, 10 mV: 20 log10(G(44 MHz) (1 - 0.75 c3 A^2)), G = 5.817058, c3 = 60
-  localparam real GAIN_HIGH_DB = 15.2549;
-  // Gain at 44 MHz, 10 mV: as above with G = 3.137169, c3 = 40
-  localparam real GAIN_LOW_DB = 9.9047;
+  // G(f) = sg gm_r |Z_r(j2 pi f)| bg |HP(j2 pi f)| |C(j2 pi f_RF)|, where the pi/2
+  // cancels a square wave's 2/pi and C is the RF coupling's high-pass at
+  // 1/(2 pi 100 pF 100 ohm), -0.0013 dB at 932 MHz.
+  // Below the knee a sine of amplitude A gains 1 - 0.75 c3 A^2 + 0.625 c5 A^4.
+  // Gain at 44 MHz, 10 mV: G(44 MHz) = 5.816210, c3 = 60, c5 = 2000
+  localparam real GAIN_HIGH_DB = 15.2537;
+  // Gain at 44 MHz, 10 mV: as above with G = 3.136712, c3 = 40, c5 = 500
+  localparam real GAIN_LOW_DB = 9.9034;
   // Step: the difference of the two gains above
-  localparam real STEP_DB = 5.3502;
+  localparam real STEP_DB = 5.3503;
   // Low-range G at 40, 44, 48 and 52 MHz, from the same expression
-  localparam real GAIN_LOW_40 = 3.048963;
-  localparam real GAIN_LOW_44 = 3.137169;
-  localparam real GAIN_LOW_48 = 3.208732;
-  localparam real GAIN_LOW_52 = 3.266758;
+  localparam real GAIN_LOW_40 = 3.048515;
+  localparam real GAIN_LOW_44 = 3.136712;
+  localparam real GAIN_LOW_48 = 3.208268;
+  localparam real GAIN_LOW_52 = 3.266289;
   // Low-range IIP3 amplitude: 20 log10(sqrt(4/(3 40))), 0.182574 V
+  // The c5 term and the two tones' own compression move the reading at 10 mV
+  // to -14.7877 dBV.
   localparam real IIP3_LOW_DBV = -14.7712;
-  // High-range 1 dB compression: 20 log10(sqrt((1 - 10^(-1/20)) 4/(3 60))), 0.049159 V
-  localparam real A1DB_HIGH_DBV = -26.1679;
-  // High-range gain at 4 MHz IF, 10 mV: |Z||HP|bg = 141.844 ohm times sg gm (1 - 0.75 c3 A^2)
-  localparam real GAIN_HIGH_4MHZ_DB = 4.5807;
-  // High-range gain at 200 MHz IF, 10 mV: |Z||HP|bg = 435.983 ohm, likewise
-  localparam real GAIN_HIGH_200MHZ_DB = 14.3338;
+  // High-range 1 dB compression: the amplitude where the sine's gain of
+  // y = u - 60 u^3 + 2000 u^5, flat past its slope's lowest point at
+  // 94.87 mV, falls 1 dB under its gain at 1 mV, 0.051051 V
+  localparam real A1DB_HIGH_DBV = -25.8399;
+  // High-range gain at 4 MHz IF, 10 mV: G(4 MHz) at 892 MHz RF, likewise
+  localparam real GAIN_HIGH_4MHZ_DB = 4.5794;
+  // High-range gain at 200 MHz IF, 10 mV: G(200 MHz) at 1088 MHz RF, likewise
+  localparam real GAIN_HIGH_200MHZ_DB = 14.3330;
   // Supply coefficient at 40 MHz: 20 log10(0.005 |HP(j2 pi 40 MHz)|)
   localparam real SUPPLY_HIGH_DB = -46.0208;
   // Supply coefficient at 40 MHz: 20 log10(0.004 |HP(j2 pi 40 MHz)|)
   localparam real SUPPLY_LOW_DB = -47.9590;
+  // Common-mode ripple at 40 MHz: 20 log10(0.7), with no high-pass
+  localparam real COMMON_HIGH_DB = -3.0980;
 
   // Model pins
   real rf_in, lo_in, vdd;
@@ -66,8 +90,13 @@ module ingmix_tb;
 
   // Stimulus
   real tone_hz[0:1], tone_v[0:1];
-  real ripple_hz, ripple_v;
-  bit rf_nan;
+  real ripple_hz, ripple_v, rf_dc_v;
+  bit rf_nan, common;
+
+  // Mean of the differential IF while averaging
+  bit averaging;
+  real mean_sum;
+  integer mean_count;
 
   // DFT bins of the current window
   integer bin_count;
@@ -95,7 +124,10 @@ module ingmix_tb;
     tone_v[1] = 0.0;
     ripple_hz = 40e6;
     ripple_v = 0.0;
+    rf_dc_v = 0.0;
     rf_nan = 0;
+    common = 0;
+    averaging = 0;
     bin_count = 0;
     summing = 0;
     samples = 0;
@@ -108,7 +140,7 @@ module ingmix_tb;
       t = $realtime * 1e-9;
 
       // Drive the pins
-      rf_in = RF_DC_V;
+      rf_in = rf_dc_v;
       if (tone_v[0] != 0.0) rf_in += tone_v[0] * $sin(2.0 * PI * tone_hz[0] * t);
       if (tone_v[1] != 0.0) rf_in += tone_v[1] * $sin(2.0 * PI * tone_hz[1] * t);
       if (rf_nan) rf_in = $bitstoreal(64'h7ff8000000000000);
@@ -123,7 +155,11 @@ module ingmix_tb;
       if (nan_mode == NAN && ((if_p - if_p) == 0.0 || (if_n - if_n) == 0.0)) finite_misses++;
 
       // Sum the window's DFT terms
-      v = if_p - if_n;
+      v = common ? (if_p + if_n) / 2.0 : if_p - if_n;
+      if (averaging) begin
+        mean_sum += if_p - if_n;
+        mean_count++;
+      end
       if (summing) begin
         samples++;
         for (integer k = 0; k < bin_count; k++) begin
@@ -207,6 +243,7 @@ module ingmix_tb;
   // 4 MHz check runs last, because its own high-pass tail is the slowest.
   real gain_high_db, gain_low_db, iip3_lower_dbv, iip3_upper_dbv;
   real reference_db, level_v, compression_db, last_level_dbv, last_compression_db, a1db_dbv;
+  real mean_v, worst_down_v, worst_up_v;
   initial begin
     checks = 0;
     failures = 0;
@@ -221,6 +258,10 @@ module ingmix_tb;
     bin_hz[0] = 40e6;
     measure(100.0);
     check("supply high", db(amplitude[0] / ripple_v), SUPPLY_HIGH_DB, 0.1, "dB");
+    common = 1;
+    measure(0.0);
+    common = 0;
+    check("common-mode ripple high", db(amplitude[0] / ripple_v), COMMON_HIGH_DB, 0.1, "dB");
     range_select = 1'b0;
     measure(100.0);
     check("supply low", db(amplitude[0] / ripple_v), SUPPLY_LOW_DB, 0.1, "dB");
@@ -301,14 +342,67 @@ module ingmix_tb;
     measure(150.0);
     check("gain at 200 MHz IF", db(amplitude[0] / SMALL_V), GAIN_HIGH_200MHZ_DB, 0.1, "dB");
 
-    // Check 6: range change from high to low
-    $display("model-test: check 6, range change from high to low, window from 300 ns after");
+    // Check 6: range changes at several IF phases, both ways
+    // Both ranges' filters run all the time, so the mean differential IF over
+    // the IF period after a change is the new range's settled mean, near 0.
+    $display("model-test: check 6, mean IF over one IF period after a range change, %0d phases each way, %.0f mV",
+             PHASES, 1e3 * CHANGE_V);
+    one_tone(932e6, CHANGE_V);
+    bin_count = 0;
+    #(150.0);
+    worst_down_v = 0.0;
+    worst_up_v = 0.0;
+    for (integer n = 0; n < 2 * PHASES; n++) begin
+      // Wait for the phase, n mod PHASES eighths into an IF period
+      #(IF_PERIOD_NS * ($ceil($realtime / IF_PERIOD_NS) + 2.0 + (n % PHASES) / (1.0 * PHASES)) - $realtime);
+      range_select = ~range_select;
+      mean_sum = 0.0;
+      mean_count = 0;
+      averaging = 1;
+      #(IF_PERIOD_NS);
+      averaging = 0;
+      mean_v = mean_sum / mean_count;
+      $display("model-test: change to the %s range at %.1f ns, mean IF %.4f mV over %0d samples",
+               (range_select === 1'b1) ? "high" : "low", $realtime - IF_PERIOD_NS, 1e3 * mean_v, mean_count);
+      if (range_select === 1'b1 && (mean_v > worst_up_v || -mean_v > worst_up_v)) worst_up_v = (mean_v > 0) ? mean_v : -mean_v;
+      if (range_select === 1'b0 && (mean_v > worst_down_v || -mean_v > worst_down_v)) worst_down_v = (mean_v > 0) ? mean_v : -mean_v;
+    end
+    check("largest mean after a change to low", 1e3 * worst_down_v, 0.0, 1e3 * STEP_MOST_V, "mV");
+    check("largest mean after a change to high", 1e3 * worst_up_v, 0.0, 1e3 * STEP_MOST_V, "mV");
+
+    // Check 6: gain 150 ns after a change from high to low
     one_tone(932e6, SMALL_V);
+    range_select = 1'b1;
+    bin_count = 1;
     bin_hz[0] = 44e6;
     #(150.0);
     range_select = 1'b0;
-    measure(300.0);
-    check("gain after the change", db(amplitude[0] / SMALL_V), GAIN_LOW_DB, 0.1, "dB");
+    measure(150.0);
+    check("gain after the change", db(amplitude[0] / SMALL_V), GAIN_LOW_DB, 0.05, "dB");
+
+    // Check 8: an RF driver off 0 V
+    // The model's coupling drops the driver's DC, so the gain holds and no
+    // LO-rate tone appears. The 250 ns settling is 25 coupling time constants.
+    $display("model-test: check 8, RF driver at %.1f V DC, high range, 10 mV", RF_OFFSET_V);
+    range_select = 1'b1;
+    rf_dc_v = RF_OFFSET_V;
+    bin_count = 2;
+    bin_hz[0] = 44e6;
+    bin_hz[1] = 888e6;
+    measure(250.0);
+    check("gain with the driver off 0 V", db(amplitude[0] / SMALL_V), GAIN_HIGH_DB, 0.01, "dB");
+    check_that("no LO-rate tone with the driver off 0 V",
+               db(amplitude[1] / amplitude[0] + 1e-30) < LO_TONE_MOST_DBC,
+               $sformatf("888 MHz at %.1f dBc, at most %.0f dBc", db(amplitude[1] / amplitude[0] + 1e-30),
+                         LO_TONE_MOST_DBC));
+    rf_dc_v = 0.0;
+    measure(250.0);
+    check("gain with the driver at 0 V", db(amplitude[0] / SMALL_V), GAIN_HIGH_DB, 0.01, "dB");
+    check_that("no LO-rate tone with the driver at 0 V",
+               db(amplitude[1] / amplitude[0] + 1e-30) < LO_TONE_MOST_DBC,
+               $sformatf("888 MHz at %.1f dBc, at most %.0f dBc", db(amplitude[1] / amplitude[0] + 1e-30),
+                         LO_TONE_MOST_DBC));
+    bin_count = 1;
 
     // Check 4: IF response at 4 MHz, the LO fixed
     $display("model-test: check 4, IF response at 4 MHz, high range, 10 mV");

@@ -12,7 +12,11 @@ PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
 BUILD = ROOT / "build" / "model"
 
 # The testbench's GAIN_HIGH_DB, the high-range gain at 932 to 44 MHz and 10 mV
-GAIN_HIGH_DB = 15.2549
+GAIN_HIGH_DB = 15.2537
+
+# Supply ratio at 40 MHz with supply_imbalance = 0.01, high range:
+# (0.005 + 0.01 x 0.7) |HP(j2 pi 40 MHz)|, the buffer's 0.3 MHz high-pass
+SUPPLY_IMBALANCED = 0.0119993
 
 
 # Build the model with the sweep runner
@@ -66,6 +70,21 @@ BAD_FILES = {
     "repeated": (lambda text: text + "vdd_v = 1.8\n", "repeats the name vdd_v"),
     "unparsable": (set_value("switching_gain", "0.6x"), 'unparsable value "0.6x"'),
     "infinite": (set_value("load_ohm_low", "inf"), "load_ohm_low an infinite value"),
+    "no front end": (set_value("frontend_high_s", "0"), "frontend_high_s must be positive"),
+    "no buffer": (set_value("buffer_gain", "0"), "buffer_gain must be positive"),
+    "underflow": (set_value("load_ohm_high", "1e-400"), "load_ohm_high the value 1e-400, which underflows to zero"),
+    "subnormal": (set_value("load_ohm_high", "1e-310"), "load_ohm_high the value 1e-310, which underflows a double"),
+    "huge c3": (set_value("c3_high_per_v2", "1e300"), "c3_high_per_v2 must lie between 0 and"),
+    "negative c3": (set_value("c3_low_per_v2", "-40"), "c3_low_per_v2 must lie between 0 and"),
+    "huge c5": (set_value("c5_low_per_v4", "-1e9"), "c5_low_per_v4 must lie between"),
+    "expanding": (set_value("c3_high_per_v2", "0"), "needs a positive c3_high_per_v2"),
+    "negative load": (set_value("load_ohm_high", "-150"), "load_ohm_high must be positive"),
+    "negative switching": (set_value("switching_gain", "-0.6"), "switching_gain must be positive"),
+    "common mode off the rail": (set_value("if_cm_v", "1.9"), "if_cm_v must lie between 0 and vdd_v"),
+    "imbalance over one": (lambda text: text + "supply_imbalance = 1.5\n", "supply_imbalance must lie between"),
+    # The model high-passes RF_IN and takes no RF bias, so a file that still
+    # gives one, here off the rail, is refused by name.
+    "rf bias": (lambda text: text + "rf_dc_v = 2.5\n", 'unknown name "rf_dc_v"'),
 }
 
 
@@ -104,6 +123,26 @@ def test_sweep_gain(sweep):
     gain_db = float(figures["gain_db"])
     print(f"gain_db {gain_db:.4f} against {GAIN_HIGH_DB:.4f}")
     assert gain_db == pytest.approx(GAIN_HIGH_DB, abs=0.05)
+
+
+# Add the imbalance's share of the common mode
+def test_supply_imbalance(sweep, tmp_path):
+    path = tmp_path / "imbalanced.txt"
+    path.write_text(PARAMS.read_text() + "supply_imbalance = 0.01\n")
+    code, output = run(sweep, f"+ingmix_params={path}", "+range=1", "+rf_amplitude_v=0", "+vdd_ripple_v=0.02")
+    assert code == 0, "the sweep runner failed"
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, flags=re.M))
+    assert float(figures["supply_ratio"]) == pytest.approx(SUPPLY_IMBALANCED, rel=0.005)
+    assert float(figures["common_ratio"]) == pytest.approx(0.7, rel=0.005)
+
+
+# Take the same gain from an RF driver at any DC
+@pytest.mark.parametrize("bias", ["0", "0.5", "-1.2"])
+def test_sweep_gain_at_any_rf_bias(sweep, bias):
+    code, output = run(sweep, f"+ingmix_params={PARAMS}", "+range=1", f"+rf_dc_v={bias}")
+    assert code == 0, "the sweep runner failed"
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, flags=re.M))
+    assert float(figures["gain_db"]) == pytest.approx(GAIN_HIGH_DB, abs=0.01)
 
 
 # Fail the testbench on a planted model bug
