@@ -2,6 +2,7 @@
 
 import math
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -12,26 +13,58 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.spectrum import MeasureError, db, read_table, tone  # noqa: E402
+from measure.spectrum import MeasureError, available_dbm, db, read_table, tone, window  # noqa: E402
 
 RF_HZ = 932e6
+RF2_HZ = 936e6
+LO_HZ = 888e6
 IF_HZ = 44e6
+IF2_HZ = RF2_HZ - LO_HZ
+LOWER_HZ = 2 * RF_HZ - RF2_HZ - LO_HZ
+UPPER_HZ = 2 * RF2_HZ - RF_HZ - LO_HZ
+SUPPLY_HZ = 40e6
 RANGES = {"high": 1, "low": 0}
 
-# Window starts of model/chain.sp, at -30, -18 and -12 dBm
-CHAIN_STARTS = [150e-9, 430e-9, 710e-9]
+# Windows of model/chain.sp
+# Every tone of an RF window lies on the 4 MHz grid of its 250 ns, and every
+# tone of the supply window, the ripple and the LO's products, on the 8 MHz
+# grid of its 125 ns.
+SUPPLY_START = 100e-9
+SUPPLY_S = 125e-9
+SUPPLY_GRID_HZ = 8e6
+LEAST_RIPPLE_V = 0.001
 WINDOW_S = 250e-9
+GRID_HZ = 4e6
+SMALL, TWO_TONE, TWO_TONE_JUDGED, MIDDLE, LARGE = range(5)
+CHAIN_STARTS = [255e-9, 535e-9, 815e-9, 1095e-9, 1375e-9]
+TWO_TONE_WINDOWS = (TWO_TONE, TWO_TONE_JUDGED)
 
-# Supply bound
-# A matched netlist gives almost no differential ripple, and mismatch samples
-# exist only at the typical corner. The coefficient is therefore a bound: the
-# matched netlist's differential ripple plus IMBALANCE times the common-mode
-# ripple at the IF pins, both from an .ac of VDD with the quad held balanced.
-# The supply row's worst of 16 samples at tt (45.0 dB, 5.6 mV/V) is 0.8 % of
-# the 0.70 V/V of common mode that the same netlist shows at tt, and
-# IMBALANCE rounds that up. Size it again when the supply row's worst sample
-# moves.
-IMBALANCE = 0.01
+# Single-tone windows, -30, -18 and -12 dBm, in the order the figures name them
+COMPRESSION_WINDOWS = (SMALL, MIDDLE, LARGE)
+
+# Drift of the IF in a window
+# Each level step moves the IF's DC by up to 2 mV, and the buffer's 0.26 MHz
+# high-pass takes it back over microseconds. A plain DFT of the drift leaks
+# into every bin by 1/k, -44 dBc at 4 MHz and -61 dBc at 40 MHz, where the IM3
+# product of the -30 dBm tones lies at -46 dBc. The tones are therefore fitted
+# by least squares together with a quadratic in time and every bin of the
+# window's grid up to DRIFT_TOP_HZ.
+DRIFT_DEGREE = 2
+DRIFT_TOP_HZ = 200e6
+
+# Bounds of the fits
+# The load's three corners follow its .ac within 0.22 dB rms at tt. The
+# nonlinear fit has three points and two terms: the mean IIP3 of the -30 dBm
+# tones' two IM3 products, and the -18 and -12 dBm windows' compression. Its
+# residuals were 0.11 dB or less at tt. The transistors' lower and upper
+# products differ by up to 0.7 dB in IIP3, which no odd memoryless curve
+# follows, so the fit takes their mean and the bench prints the difference.
+LOAD_FIT_BOUND_DB = 0.5
+NONLINEAR_FIT_BOUND_DB = 0.25
+
+# Model runs
+# The model starts from rest and its tones need no more than 200 ns to settle.
+MODEL_SETTLE_NS = 200.0
 
 
 class CharacteriseError(Exception):
@@ -181,40 +214,178 @@ def fit_buffer(frequency, gain):
     return {"buffer_gain": passband / highpass, "buffer_highpass_hz": corner}
 
 
-def describing(amplitude, c3):
-    """Fundamental gain of the clamped cubic for a sine of this amplitude."""
-    theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
-    u = amplitude * np.sin(theta)
-    if c3 > 0:
-        peak = 1 / math.sqrt(3 * c3)
-        y = np.where(np.abs(u) <= peak, u - c3 * u ** 3, np.sign(u) * 2 / 3 * peak)
+def tones(time, values, frequencies, grid_hz):
+    """Peak amplitudes of tones on a window's grid, fitted beside a drift.
+
+    The fit holds a polynomial of DRIFT_DEGREE in time and a cosine and sine
+    at every multiple of grid_hz up to DRIFT_TOP_HZ, so a drift that isn't
+    periodic in the window leaks into no tone.
+    """
+    samples, length = window(time)
+    if abs(length * grid_hz - round(length * grid_hz)) > 1e-3 or round(length * grid_hz) < 1:
+        raise MeasureError(f"a {grid_hz / 1e6:g} MHz grid is not coherent with a {length * 1e9:g} ns window")
+    bins = int(round(DRIFT_TOP_HZ / grid_hz))
+    if 2 * bins >= samples:
+        raise MeasureError("the window has too few samples for its grid")
+    wanted = []
+    for frequency in frequencies:
+        index = frequency / grid_hz
+        if abs(index - round(index)) > 1e-6 or not 1 <= round(index) <= bins:
+            raise MeasureError(f"{frequency / 1e6:g} MHz is not on the {grid_hz / 1e6:g} MHz grid up to "
+                               f"{DRIFT_TOP_HZ / 1e6:g} MHz")
+        wanted.append(int(round(index)))
+    t = time[:samples] - time[0]
+    x = 2.0 * t / length - 1.0
+    columns = [x ** power for power in range(DRIFT_DEGREE + 1)]
+    for index in range(1, bins + 1):
+        phase = 2.0 * math.pi * index * grid_hz * t
+        columns += [np.cos(phase), np.sin(phase)]
+    fitted, *_ = np.linalg.lstsq(np.array(columns).T, values[:samples], rcond=None)
+    first = DRIFT_DEGREE + 1
+    return [float(math.hypot(fitted[first + 2 * (index - 1)], fitted[first + 2 * (index - 1) + 1]))
+            for index in wanted]
+
+
+def knee(c3, c5):
+    """Input and output where u - c3 u^3 + c5 u^5 goes flat, as the model places them.
+
+    The knee is the first zero of the slope 1 - 3 c3 u^2 + 5 c5 u^4, or its
+    lowest point when it has no zero. None when both terms are 0.
+    """
+    if c3 == 0 and c5 == 0:
+        return None
+    if 9 * c3 * c3 - 20 * c5 >= 0:
+        square = 2 / (3 * c3 + math.sqrt(9 * c3 * c3 - 20 * c5))
     else:
-        y = u
-    return 2 * np.mean(y * np.sin(theta)) / amplitude
+        square = 3 * c3 / (10 * c5)
+    u = math.sqrt(square)
+    return u, u - c3 * u ** 3 + c5 * u ** 5
 
 
-def fit_c3(amplitudes, gains_db):
-    """Fit the third-order coefficient to the chain's relative gains."""
-    grid = np.concatenate([[0.0], np.logspace(-1, 4, 2001)])
-    errors = []
-    for c3 in grid:
-        reference = describing(amplitudes[0], c3)
-        model = [20 * math.log10(describing(amplitude, c3) / reference) for amplitude in amplitudes[1:]]
-        errors.append(sum((m - g) ** 2 for m, g in zip(model, gains_db[1:])))
-    best = int(np.argmin(errors))
-    return float(grid[best]), math.sqrt(errors[best] / (len(amplitudes) - 1))
+def bend(u, c3, c5):
+    """The model's input curve, flat past its knee."""
+    y = u - c3 * u ** 3 + c5 * u ** 5
+    corner = knee(c3, c5)
+    if corner is None:
+        return y
+    return np.where(np.abs(u) <= corner[0], y, np.sign(u) * corner[1])
+
+
+THETA = np.linspace(0, 2 * math.pi, 2048, endpoint=False)
+PHASES = 64
+FIRST, SECOND = np.meshgrid(np.linspace(0, 2 * math.pi, PHASES, endpoint=False),
+                            np.linspace(0, 2 * math.pi, PHASES, endpoint=False), indexing="ij")
+
+
+def describing(amplitude, c3, c5=0.0):
+    """Fundamental gain of the model's curve for a sine of this amplitude."""
+    return float(2 * np.mean(bend(amplitude * np.sin(THETA), c3, c5) * np.sin(THETA)) / amplitude)
+
+
+def two_tone(first, second, c3, c5=0.0):
+    """Fundamentals and IM3 products of the curve for two tones.
+
+    Returns the amplitudes at f1, f2, 2 f1 - f2 and 2 f2 - f1.
+    """
+    spectrum = np.fft.fft2(bend(first * np.sin(FIRST) + second * np.sin(SECOND), c3, c5)) / PHASES ** 2
+    return tuple(float(2 * abs(spectrum[index])) for index in ((1, 0), (0, 1), (2, PHASES - 1), (PHASES - 1, 2)))
+
+
+def if_shape(frequency, parameters, name):
+    """The model's linear IF response of one range, load and buffer, unscaled."""
+    load = load_shape(np.array([frequency]), 1.0, parameters[f"load_zero_{name}_hz"],
+                      parameters[f"load_pole_{name}_hz"], parameters[f"if_pole_{name}_hz"])[0]
+    return float(load * frequency / math.hypot(frequency, parameters["buffer_highpass_hz"]))
+
+
+def fit_nonlinear(two, compression, lower_db, upper_db):
+    """Fit c3 to two tones and c5 to the compression windows.
+
+    two holds the two-tone window's pin amplitudes and the transistors'
+    fundamental-to-IM3 ratios in dB, compression the single-tone windows'
+    pin amplitudes and gains in dB, the first the reference. lower_db and
+    upper_db are the IF response's ratios, fundamental over product, that the
+    model adds to each product. Returns c3, c5 and the three residuals: the
+    error of the two products' mean IIP3, then each larger window's
+    compression error, in dB.
+    """
+    first, second, lower, upper = two
+    amplitudes = [amplitude for amplitude, _ in compression]
+    gains = [gain - compression[0][1] for _, gain in compression]
+    if lower <= 0 or upper <= 0 or first <= 0 or second <= 0 or any(a <= 0 for a in amplitudes):
+        raise CharacteriseError("a window of the nonlinear fit has no tone")
+
+    def residuals(point):
+        c3 = math.exp(point[0])
+        c5 = point[1] * c3 * c3
+        f1, f2, p1, p2 = two_tone(first, second, c3, c5)
+        errors = [(db(f1 / p1) + lower_db - lower + db(f2 / p2) + upper_db - upper) / 4]
+        reference = describing(amplitudes[0], c3, c5)
+        errors += [db(describing(a, c3, c5) / reference) - g for a, g in zip(amplitudes[1:], gains[1:])]
+        return errors
+
+    # Start from the cubic that meets the products' mean
+    # The second coordinate is c5 / c3^2, so both move on one scale.
+    intercept_v = math.sqrt(first * second) * 10 ** ((lower + upper) / 4 / 20)
+    start = [math.log(4 / (3 * intercept_v ** 2)), 0.0]
+    best = minimise(lambda point: sum(error * error for error in residuals(point)), start, steps=300)
+    c3 = math.exp(best[0])
+    return c3, best[1] * c3 * c3, residuals(best)
+
+
+def check_fit(name, residuals, bound):
+    """Fail when a fit misses any of its points by more than its bound."""
+    worst = max(abs(value) for value in residuals)
+    if not math.isfinite(worst) or worst > bound:
+        raise CharacteriseError(f"the {name} fit misses a point by {worst:.3f} dB, over its bound of {bound} dB")
+    return worst
+
+
+def chain_window(table, start, length=WINDOW_S):
+    kept = (table["time"] >= start - 1e-13) & (table["time"] <= start + length + 1e-13)
+    return {name: values[kept] for name, values in table.items()}
 
 
 def chain_windows(path):
-    """Pin amplitude and conversion gain of each window of one range."""
-    table = read_table(path, ["rf", "ifd"])
+    """The figures of one range's chain transient.
+
+    Returns the supply window's ripple ratios and, for each RF window, the
+    source and pin tones and the IF tones that the fits and the comparison
+    read.
+    """
+    table = read_table(path, ["supply", "source", "rf", "ifd", "ifc"])
+    part = chain_window(table, SUPPLY_START, SUPPLY_S)
+    ripple = tone(part["time"], part["supply"], SUPPLY_HZ)
+    if ripple < LEAST_RIPPLE_V:
+        raise CharacteriseError(f"{path}: the supply window holds {ripple * 1e3:.3g} mV of ripple, "
+                                f"under {LEAST_RIPPLE_V * 1e3:g} mV")
+    differential, = tones(part["time"], part["ifd"], [SUPPLY_HZ], SUPPLY_GRID_HZ)
+    common, = tones(part["time"], part["ifc"], [SUPPLY_HZ], SUPPLY_GRID_HZ)
     rows = []
     for start in CHAIN_STARTS:
-        kept = (table["time"] >= start - 1e-13) & (table["time"] <= start + WINDOW_S + 1e-13)
-        time_s = table["time"][kept]
-        rf = tone(time_s, table["rf"][kept], RF_HZ)
-        rows.append((rf, db(tone(time_s, table["ifd"][kept], IF_HZ) / rf)))
-    return rows
+        part = chain_window(table, start)
+        source = [tone(part["time"], part["source"], hz) for hz in (RF_HZ, RF2_HZ)]
+        pin = [tone(part["time"], part["rf"], hz) for hz in (RF_HZ, RF2_HZ)]
+        output = tones(part["time"], part["ifd"], [IF_HZ, IF2_HZ, LOWER_HZ, UPPER_HZ], GRID_HZ)
+        rows.append({"source": source, "pin": pin, "if": output})
+    return {"supply_dm": differential / ripple, "supply_cm": common / ripple, "windows": rows}
+
+
+def window_gain(row):
+    """Conversion gain of a window's first tone, in dB."""
+    return db(row["if"][0] / row["pin"][0])
+
+
+def intercepts(row, model=None):
+    """The two IIP3s of a two-tone window, each to its tone's available power, in dBm.
+
+    model gives the model's IF tones at the window's pin levels in place of
+    the transistors'.
+    """
+    f1, f2, p1, p2 = model if model is not None else row["if"]
+    if min(p1, p2) <= 0:
+        raise CharacteriseError("an IM3 product is zero, so IIP3 is undecided")
+    return (available_dbm(row["source"][0]) + db(f1 / p1) / 2, available_dbm(row["source"][1]) + db(f2 / p2) / 2)
 
 
 def gain_error(pairs):
@@ -234,18 +405,49 @@ def compile_sweep(program):
     return program
 
 
-def run_model(program, parameters, select, amplitude, rf_hz=RF_HZ):
-    """Run the model on one RF tone and return its gain."""
+def run_sweep(program, parameters, select, *settings):
+    """Run the model's sweep runner once and return the figures it prints."""
     done = subprocess.run(["vvp", "-n", str(program), f"+ingmix_params={parameters}", f"+range={select}",
-                           f"+rf_amplitude_v={amplitude:.9g}", f"+rf_hz={rf_hz:.9g}"],
-                          cwd=Path(program).parent, capture_output=True, text=True)
+                           *settings], cwd=Path(program).parent, capture_output=True, text=True)
     if done.returncode != 0:
-        raise CharacteriseError(f"the model failed at range {select}, {amplitude:.4g} V, {rf_hz:.6g} Hz: "
+        raise CharacteriseError(f"the model failed at range {select} with {' '.join(settings)}: "
                                 f"{(done.stdout + done.stderr).strip()[-400:]}")
-    gain = read_figures(done.stdout).get("gain_db")
-    if gain is None:
-        raise CharacteriseError(f"the model printed no gain_db: {done.stdout.strip()[-400:]}")
-    return gain
+    return read_figures(done.stdout)
+
+
+def model_figure(figures, name):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise CharacteriseError(f"the model printed no {name}")
+    return figures[name]
+
+
+def run_model(program, parameters, select, amplitude, rf_hz=RF_HZ, settle_ns=400.0):
+    """Run the model on one RF tone and return its gain."""
+    figures = run_sweep(program, parameters, select, f"+rf_amplitude_v={amplitude:.9g}", f"+rf_hz={rf_hz:.9g}",
+                        f"+settle_ns={settle_ns:.9g}")
+    return model_figure(figures, "gain_db")
+
+
+def run_two_tone(program, parameters, select, first, second):
+    """Run the model on two tones and return its IF tones at f1, f2, 2 f1 - f2 and 2 f2 - f1."""
+    figures = run_sweep(program, parameters, select, f"+rf_amplitude_v={first:.9g}", f"+rf_hz={RF_HZ:.9g}",
+                        f"+rf2_amplitude_v={second:.9g}", f"+rf2_hz={RF2_HZ:.9g}",
+                        f"+settle_ns={MODEL_SETTLE_NS:.9g}")
+    return tuple(model_figure(figures, name) for name in
+                 ("if_amplitude_v", "if2_amplitude_v", "im3_lower_amplitude_v", "im3_upper_amplitude_v"))
+
+
+def run_supply(program, parameters, select):
+    """Run the model on the supply bench's ripple and return its differential ratio."""
+    figures = run_sweep(program, parameters, select, "+rf_amplitude_v=0", "+vdd_ripple_v=0.02",
+                        f"+ripple_hz={SUPPLY_HZ:.9g}", f"+settle_ns={MODEL_SETTLE_NS:.9g}")
+    return model_figure(figures, "supply_ratio")
+
+
+def children_seconds():
+    """CPU seconds of the finished child processes so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -255,10 +457,10 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     parameters = {"vdd_v": float(os.environ["SIGNOFF_VDD"])}
     figures = {}
+    cpu = children_seconds()
 
     # Take the small-signal blocks
     folder, values = simulate("smallsignal", directory, header, netlist)
-    parameters["rf_dc_v"] = figure(values, "rf_dc_v")
     parameters["if_cm_v"] = figure(values, "if_cm_v")
     loads = {}
     gm_high_s = figure(values, "gm_s_1")
@@ -268,18 +470,17 @@ def main():
         figures[f"gm_{name}_s"] = figure(values, f"gm_s_{select}")
         frequency, sweep = read_sweep(folder / f"load_{select}.txt", ["load_ohm", "buffer"])
         fit = fit_load(frequency, sweep["load_ohm"])
+        figures[f"load_fit_{name}_rms_db"] = check_fit(f"{name} range's load", [fit["load_fit_rms_db"]],
+                                                       LOAD_FIT_BOUND_DB)
         parameters[f"load_ohm_{name}"] = fit["load_ohm"]
         parameters[f"load_zero_{name}_hz"] = fit["load_zero_hz"]
         parameters[f"load_pole_{name}_hz"] = fit["load_pole_hz"]
         parameters[f"if_pole_{name}_hz"] = fit["if_pole_hz"]
-        figures[f"load_fit_{name}_rms_db"] = fit["load_fit_rms_db"]
         loads[name] = float(np.interp(IF_HZ, frequency, sweep["load_ohm"]))
         if select == 1:
             parameters.update(fit_buffer(frequency, sweep["buffer"]))
-        common = figure(values, f"supply_cm_{select}")
-        differential = figure(values, f"supply_dm_{select}")
-        parameters[f"supply_gain_{name}"] = differential + IMBALANCE * common
-        figures[f"supply_cm_{name}"] = common
+    figures["cpu_smallsignal_s"] = children_seconds() - cpu
+    cpu = children_seconds()
 
     # Take the quad's switching gain
     # The RF loop current is the Gm's Norton current, its short-circuit
@@ -289,20 +490,44 @@ def main():
     parameters["lo_dc_v"] = float(np.mean(table["lo"][:-1]))
     current = gm_high_s * tone(table["time"], table["gate"], RF_HZ)
     parameters["switching_gain"] = tone(table["time"], table["outd"], IF_HZ) / (current * loads["high"])
+    figures["cpu_quad_s"] = children_seconds() - cpu
+    cpu = children_seconds()
 
     # Run the whole chain on transistors
+    # The supply coefficients are the matched netlist's, with the LO
+    # switching. Mismatch enters only through supply_imbalance, which the
+    # file leaves out, so the model takes it as 0.
     folder, values = simulate("chain", directory, header, netlist)
     chain = {}
     for name, select in RANGES.items():
-        rows = chain_windows(folder / f"chain_{select}.txt")
-        amplitudes = [row[0] for row in rows]
-        gains = [row[1] - rows[0][1] for row in rows]
-        parameters[f"c3_{name}_per_v2"], figures[f"c3_fit_{name}_rms_db"] = fit_c3(amplitudes, gains)
-        chain[name] = rows
+        chain[name] = chain_windows(folder / f"chain_{select}.txt")
+        highpass = SUPPLY_HZ / math.hypot(SUPPLY_HZ, parameters["buffer_highpass_hz"])
+        parameters[f"supply_dm_{name}"] = chain[name]["supply_dm"] / highpass
+        parameters[f"supply_cm_{name}"] = chain[name]["supply_cm"]
+        figures[f"transistor_rejection_{name}_db"] = -db(chain[name]["supply_dm"])
+
+        # Fit the curve to the -30 dBm tones and the compression windows
+        rows = chain[name]["windows"]
+        two = rows[TWO_TONE]
+        f1, f2, p1, p2 = two["if"]
+        lower_db = db(if_shape(IF_HZ, parameters, name) / if_shape(LOWER_HZ, parameters, name))
+        upper_db = db(if_shape(IF2_HZ, parameters, name) / if_shape(UPPER_HZ, parameters, name))
+        c3, c5, residuals = fit_nonlinear((two["pin"][0], two["pin"][1], db(f1 / p1), db(f2 / p2)),
+                                          [(rows[index]["pin"][0], window_gain(rows[index]))
+                                           for index in COMPRESSION_WINDOWS], lower_db, upper_db)
+        parameters[f"c3_{name}_per_v2"] = c3
+        parameters[f"c5_{name}_per_v4"] = c5
+        figures[f"transistor_iip3_{name}_spread_db"] = (db(f2 / p2) - db(f1 / p1)) / 2
+        for label, residual in zip(("iip3", "compression_middle", "compression_large"), residuals):
+            figures[f"fit_{name}_{label}_db"] = residual
+        figures[f"fit_{name}_worst_db"] = check_fit(f"{name} range's nonlinear", residuals, NONLINEAR_FIT_BOUND_DB)
+    figures["cpu_chain_s"] = children_seconds() - cpu
+    cpu = children_seconds()
 
     # Write the parameter file
     path = directory / "ingmix.params"
-    lines = ["# Ingmix model parameters", f"# Generated by model/characterise.py at {corner} from {netlist}"]
+    lines = ["# Ingmix model parameters", f"# Generated by model/characterise.py at {corner} from {netlist}",
+             "# supply_imbalance is left out, so the model takes it as 0."]
     lines += [f"{name} = {value:.9g}" for name, value in sorted(parameters.items())]
     path.write_text("\n".join(lines) + "\n")
     say(f"wrote {path}")
@@ -311,17 +536,40 @@ def main():
     say("compiling the model")
     program = compile_sweep(directory / "sweep.vvp")
     pairs = []
+    misses = []
     for name, select in RANGES.items():
-        rows = chain[name]
-        model = [run_model(program, path, select, amplitude) for amplitude, _ in rows]
-        figures[f"transistor_gain_{name}_db"] = rows[0][1]
+        rows = chain[name]["windows"]
+
+        # Compare the gain and the compression
+        say(f"running the model, {name} range")
+        model = [run_model(program, path, select, rows[index]["pin"][0], settle_ns=MODEL_SETTLE_NS)
+                 for index in COMPRESSION_WINDOWS]
+        transistor = [window_gain(rows[index]) for index in COMPRESSION_WINDOWS]
+        figures[f"transistor_gain_{name}_db"] = transistor[0]
         figures[f"model_gain_{name}_db"] = model[0]
-        pairs.append((model[0], rows[0][1]))
-        for index, ((amplitude, gain), modelled) in enumerate(zip(rows, model)):
-            figures[f"compression_{name}_{index}_pin_v"] = amplitude
-            figures[f"compression_{name}_{index}_transistor_db"] = gain - rows[0][1]
-            figures[f"compression_{name}_{index}_model_db"] = modelled - model[0]
+        pairs.append((model[0], transistor[0]))
+        for number, index in enumerate(COMPRESSION_WINDOWS):
+            figures[f"compression_{name}_{number}_pin_v"] = rows[index]["pin"][0]
+            figures[f"compression_{name}_{number}_transistor_db"] = transistor[number] - transistor[0]
+            figures[f"compression_{name}_{number}_model_db"] = model[number] - model[0]
+
+        # Compare IIP3, the worse product's, at both two-tone levels
+        for index, label in zip(TWO_TONE_WINDOWS, ("fitted", "judged")):
+            row = rows[index]
+            modelled = min(intercepts(row, run_two_tone(program, path, select, *row["pin"])))
+            measured = min(intercepts(row))
+            figures[f"tone_{label}_dbm"] = available_dbm(row["source"][0])
+            figures[f"model_iip3_{name}_{label}_dbm"] = modelled
+            figures[f"transistor_iip3_{name}_{label}_dbm"] = measured
+            if index == TWO_TONE_JUDGED:
+                misses.append((modelled, measured))
+
+        # Compare the supply rejection
+        figures[f"model_rejection_{name}_db"] = -db(run_supply(program, path, select))
     figures["gain_error_db"] = gain_error(pairs)
+    figures["iip3_error_db"] = gain_error(misses)
+    figures["cpu_model_s"] = children_seconds() - cpu
+    figures["cpu_total_s"] = children_seconds() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
 
     for name, value in sorted(parameters.items()):
         print(f"{name} = {value:.6g}")

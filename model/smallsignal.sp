@@ -1,11 +1,11 @@
 * Ingmix block responses for the model
 
 * Supply and reference
-vvdd vdd 0 dc {vdd} ac {supply_ac}
+vvdd vdd 0 dc {vdd}
 iiref 0 iref dc 100u
 
 * RF from 50 ohm with bench DC block and pad
-.param rf_ac=1 test_ac=0 supply_ac=0 short=1e-18
+.param rf_ac=1 test_ac=0 short=1e-18
 vrf rf_source 0 dc 0 ac {rf_ac}
 rrf rf_source rf_block 50
 cblock rf_block rf_in 100p
@@ -16,12 +16,8 @@ cpad rf_in 0 0.3p
 vrange range 0 dc {vdd*high}
 
 * Hold the quad switched, x_p to out_p and x_n to out_n
-* The supply runs hold it balanced instead, which passes the Gm's common mode
-* as the switching quad does on average, and sends its differential current
-* to neither output.
-.param lo_split=0.15
-vlo_p lo_p 0 dc {1.05+lo_split}
-vlo_n lo_n 0 dc {1.05-lo_split}
+vlo_p lo_p 0 dc 1.2
+vlo_n lo_n 0 dc 0.9
 
 * Wire the blocks
 xbias vdd 0 iref ib_rf ib_gm ib_bleed ib_lo ib_buf vsw bias
@@ -52,11 +48,9 @@ set wr_vecnames
 option numdgt=9
 save rf_in in_p in_n if_p if_n out_p out_n vshort_p#branch vshort_n#branch
 
-* Read the pin and output levels
+* Read the output level
 op
-let rf_dc_v = v(rf_in)
 let if_cm_v = (v(if_p) + v(if_n))/2
-echo "rf_dc_v = $&rf_dc_v"
 echo "if_cm_v = $&if_cm_v"
 
 * Transconduct at the RF in each range
@@ -92,17 +86,4 @@ foreach select 1 0
   wrdata load_{$select}.txt load_ohm buffer
 end
 
-* Drive the supply in each range
-foreach select 1 0
-  alterparam high=$select
-  alterparam lo_split=0
-  alterparam test_ac=0
-  alterparam supply_ac=1
-  reset
-  ac lin 1 40e6 40e6
-  let supply_dm = mag(v(if_p) - v(if_n))
-  let supply_cm = mag((v(if_p) + v(if_n))/2)
-  echo "supply_dm_$select = $&supply_dm"
-  echo "supply_cm_$select = $&supply_cm"
-end
 .endc
