@@ -145,19 +145,29 @@ def test_sweep_gain_at_any_rf_bias(sweep, bias):
     assert float(figures["gain_db"]) == pytest.approx(GAIN_HIGH_DB, abs=0.01)
 
 
-# Fail the testbench on a planted model bug
-def test_testbench_fails_a_planted_bug(tmp_path):
+# Planted model bugs and the check that each must fail
+PLANTED = {
+    "model_square_wave": ("a model without the square wave's pi/2", r"gain high.*FAIL"),
+    "model_idle_range": ("a model whose idle range's filter goes stale", r"largest mean after a change.*FAIL"),
+    "model_dc_coupled": ("a model without its RF coupling", r"gain with the driver off 0 V.*FAIL"),
+}
+
+
+# Fail the testbench on each planted model bug
+@pytest.mark.parametrize("name", list(PLANTED))
+def test_testbench_fails_a_planted_bug(tmp_path, name):
+    what, failed_check = PLANTED[name]
     assert shutil.which("patch"), "patch is not on the PATH"
     (tmp_path / "model").mkdir()
-    for name in ("ingmix.sv", "ingmix_tb.sv"):
-        shutil.copy(ROOT / "model" / name, tmp_path / "model" / name)
-    patch = ROOT / "tests" / "faults" / "model_square_wave.patch"
+    for file in ("ingmix.sv", "ingmix_tb.sv"):
+        shutil.copy(ROOT / "model" / file, tmp_path / "model" / file)
+    patch = ROOT / "tests" / "faults" / f"{name}.patch"
     print(f"applying {patch.name} to a copy")
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True)
     program = tmp_path / "ingmix_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), "model/ingmix.sv", "model/ingmix_tb.sv"],
                    cwd=tmp_path, check=True)
     code, output = run(program, f"+ingmix_params={PARAMS}")
-    assert code != 0, "the testbench passed a model without the square wave's pi/2"
+    assert code != 0, f"the testbench passed {what}"
     assert "model-test: FAIL" in output
-    assert re.search(r"gain high.*FAIL", output, re.I), "the high-range gain check did not fail"
+    assert re.search(failed_check, output, re.I), f"the check {failed_check!r} did not fail"
