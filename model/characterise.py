@@ -498,6 +498,7 @@ def main():
     # switching. Mismatch enters only through supply_imbalance, which the
     # file leaves out, so the model takes it as 0.
     folder, values = simulate("chain", directory, header, netlist)
+    figures["supply_imbalance"] = 0.0
     chain = {}
     for name, select in RANGES.items():
         chain[name] = chain_windows(folder / f"chain_{select}.txt")
