@@ -47,10 +47,11 @@ COMPRESSION_WINDOWS = (SMALL, MIDDLE, LARGE)
 # high-pass takes it back over microseconds. A plain DFT of the drift leaks
 # into every bin by 1/k, -44 dBc at 4 MHz and -61 dBc at 40 MHz, where the IM3
 # product of the -30 dBm tones lies at -46 dBc. The tones are therefore fitted
-# by least squares together with a quadratic in time and every bin of the
-# window's grid up to DRIFT_TOP_HZ.
+# by least squares together with a quadratic in time. Only the wanted tones
+# join the quadratic, because a quadratic over one grid period is nearly a sum
+# of the grid's own bins, and a fit that held every bin read the twotone
+# bench's IIP3 up to 3.9 dB off.
 DRIFT_DEGREE = 2
-DRIFT_TOP_HZ = 200e6
 
 # Bounds of the fits
 # The load's three corners follow its .ac within 0.22 dB rms at tt. The
@@ -218,32 +219,28 @@ def tones(time, values, frequencies, grid_hz):
     """Peak amplitudes of tones on a window's grid, fitted beside a drift.
 
     The fit holds a polynomial of DRIFT_DEGREE in time and a cosine and sine
-    at every multiple of grid_hz up to DRIFT_TOP_HZ, so a drift that isn't
-    periodic in the window leaks into no tone.
+    at each wanted tone, so a drift that isn't periodic in the window leaks
+    into no tone.
     """
     samples, length = window(time)
     if abs(length * grid_hz - round(length * grid_hz)) > 1e-3 or round(length * grid_hz) < 1:
         raise MeasureError(f"a {grid_hz / 1e6:g} MHz grid is not coherent with a {length * 1e9:g} ns window")
-    bins = int(round(DRIFT_TOP_HZ / grid_hz))
-    if 2 * bins >= samples:
-        raise MeasureError("the window has too few samples for its grid")
-    wanted = []
     for frequency in frequencies:
         index = frequency / grid_hz
-        if abs(index - round(index)) > 1e-6 or not 1 <= round(index) <= bins:
-            raise MeasureError(f"{frequency / 1e6:g} MHz is not on the {grid_hz / 1e6:g} MHz grid up to "
-                               f"{DRIFT_TOP_HZ / 1e6:g} MHz")
-        wanted.append(int(round(index)))
+        if abs(index - round(index)) > 1e-6 or round(index) < 1:
+            raise MeasureError(f"{frequency / 1e6:g} MHz is not on the {grid_hz / 1e6:g} MHz grid")
+        if 2 * frequency * length >= samples:
+            raise MeasureError(f"{frequency / 1e6:g} MHz is above the Nyquist frequency of the grid")
     t = time[:samples] - time[0]
     x = 2.0 * t / length - 1.0
     columns = [x ** power for power in range(DRIFT_DEGREE + 1)]
-    for index in range(1, bins + 1):
-        phase = 2.0 * math.pi * index * grid_hz * t
+    for frequency in frequencies:
+        phase = 2.0 * math.pi * frequency * t
         columns += [np.cos(phase), np.sin(phase)]
     fitted, *_ = np.linalg.lstsq(np.array(columns).T, values[:samples], rcond=None)
     first = DRIFT_DEGREE + 1
-    return [float(math.hypot(fitted[first + 2 * (index - 1)], fitted[first + 2 * (index - 1) + 1]))
-            for index in wanted]
+    return [float(math.hypot(fitted[first + 2 * number], fitted[first + 2 * number + 1]))
+            for number in range(len(frequencies))]
 
 
 def knee(c3, c5):

@@ -149,6 +149,15 @@ def test_tones_in_both_orders():
     assert characterise.tones(time, values, [52e6, 48e6], 4e6) == pytest.approx([0.001, 0.03], rel=1e-3)
 
 
+def test_tones_beside_other_grid_content():
+    # The two-tone spectrum that the chain shows at tt, with a drift, where
+    # only four tones are wanted.
+    time, values = drifting([4e6, 8e6, 40e6, 44e6, 48e6, 52e6, 92e6, 888e6],
+                            [3e-6, 2e-6, 1e-4, 0.03, 0.03, 2e-4, 4e-6, 6e-5], drift=0.004)
+    fitted = characterise.tones(time, values, [44e6, 48e6, 40e6, 52e6], 4e6)
+    assert fitted == pytest.approx([0.03, 0.03, 1e-4, 2e-4], rel=0.01)
+
+
 def test_tones_off_the_grid():
     time, values = drifting([44e6], [0.05])
     with pytest.raises(MeasureError):
