@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from .load import load
 from .noise import noise
 from .spectrum import MeasureError, available_dbm, db, read_table, tone
 
@@ -96,4 +97,10 @@ def supply(folder):
     }
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply, "noise": noise}
+BENCHES = {
+    "conversion": conversion,
+    "twotone": twotone,
+    "supply": supply,
+    "noise": noise,
+    "load": load,
+}

@@ -10,10 +10,11 @@ class MeasureError(Exception):
     """A table or a tone that cannot give a figure."""
 
 
-def read_table(path, names):
+def read_table(path, names, scale="time"):
     """Read a wrdata table written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays for 'time' and each requested name.
+    Returns a dict of numpy arrays for the scale ('time' or 'frequency') and
+    each requested name.
     """
     path = Path(path)
     if not path.is_file():
@@ -23,8 +24,8 @@ def read_table(path, names):
         raise MeasureError(f"{path}: table has no data")
 
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise MeasureError(f"{path}: first line is not a wrdata header starting with 'time'")
+    if not header or header[0] != scale:
+        raise MeasureError(f"{path}: first line is not a wrdata header starting with '{scale}'")
     missing = [name for name in names if name not in header]
     if missing:
         raise MeasureError(f"{path}: columns missing: {', '.join(missing)}")
@@ -42,7 +43,7 @@ def read_table(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: table holds a non-finite value")
 
-    table = {"time": data[:, 0]}
+    table = {scale: data[:, 0]}
     for name in names:
         table[name] = data[:, header.index(name)]
     return table
