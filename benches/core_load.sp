@@ -1,15 +1,26 @@
-* Core load impedance on the core alone
+* Core load impedance in operation on the core alone
+.include $ROOT/ip/bias.spice
+.include $ROOT/ip/lo_balun.spice
 
 * Feed supply and range
 Vdd vdd 0 {vdd}
 .param high=1
 Vrange range 0 {vdd*high}
 
-* Rest the quad balanced, as the specification's load bench does
-* Both gates sit at 1.0 V, within the switch-gate bias of 0.91 to 1.07 V over
-* the corners, so each pair carries half of its Gm current.
-Vlo_p lo_p 0 1.0
-Vlo_n lo_n 0 1.0
+* Drive the gates with the LO balun
+* The LO reaches the quad as in the mixer, through the balun's schematic at
+* the corner, so its swing, edges, DC level and source impedance at the gates
+* are the balun's own. The bias bank gives the balun its current and the
+* switch gate bias. Its other outputs face a resistor each.
+Iref 0 iref 100u
+Xbias vdd 0 iref ib_rf ib_gm ib_bleed ib_lo ib_buf vsw bias
+Rrf ib_rf 0 5k
+Rgm ib_gm 0 5k
+Rbuf ib_buf 0 5k
+Rbleed vdd ib_bleed 20k
+Vlo lo_source 0 dc 0 sin(0 0.632456 888e6)
+Rlo lo_source lo_in 50
+Xlo vdd 0 lo_in lo_p lo_n vsw ib_lo lo_balun
 
 * Stand in for the Gm outputs
 * The Gm's drains are 0.29 pF and 18 uS a side at 44 MHz and tt, from an ac
@@ -31,42 +42,103 @@ Cbuf_n out_n 0 89f
 Rbuf_p out_p 0 106k
 Rbuf_n out_n 0 106k
 
-* Inject a differential test current
-Itest_p 0 out_p dc 0 ac 0.5
-Itest_n 0 out_n dc 0 ac 0.5 180
-
 Xcore vdd 0 x_p x_n s_p s_n lo_p lo_n out_p out_n range core
+
+* Hold the quad switched for the .ac
+* A DC current through each gate's 20 kOhm bias resistor in the LO balun
+* lifts lo_p and lowers lo_n by 0.19 to 0.25 V over the corners. The
+* transient sets the current to zero.
+.param hold=11u
+Ihold_p 0 lo_p dc {hold}
+Ihold_n lo_n 0 dc {hold}
+
+* Inject a differential test current for the .ac
+Iinject_p 0 out_p dc 0 ac 0.5
+Iinject_n 0 out_n dc 0 ac 0.5 180
+
+* Inject 5 uA a side at each test frequency for the transient
+* Sixteen tones on the 4 MHz grid of the 250 ns window, 4 to 64 MHz, with
+* Schroeder phases to keep the crest low. Sense sources record the current.
+Vsense_p test_p out_p dc 0
+Vsense_n out_n test_n dc 0
+Itone_p1 0 test_p dc 0 sin(0 5u 4e6 0 0 0)
+Itone_p2 0 test_p dc 0 sin(0 5u 8e6 0 0 -22.5)
+Itone_p3 0 test_p dc 0 sin(0 5u 12e6 0 0 -67.5)
+Itone_p4 0 test_p dc 0 sin(0 5u 16e6 0 0 -135)
+Itone_p5 0 test_p dc 0 sin(0 5u 20e6 0 0 -225)
+Itone_p6 0 test_p dc 0 sin(0 5u 24e6 0 0 -337.5)
+Itone_p7 0 test_p dc 0 sin(0 5u 28e6 0 0 -472.5)
+Itone_p8 0 test_p dc 0 sin(0 5u 32e6 0 0 -630)
+Itone_p9 0 test_p dc 0 sin(0 5u 36e6 0 0 -810)
+Itone_p10 0 test_p dc 0 sin(0 5u 40e6 0 0 -1012.5)
+Itone_p11 0 test_p dc 0 sin(0 5u 44e6 0 0 -1237.5)
+Itone_p12 0 test_p dc 0 sin(0 5u 48e6 0 0 -1485)
+Itone_p13 0 test_p dc 0 sin(0 5u 52e6 0 0 -1755)
+Itone_p14 0 test_p dc 0 sin(0 5u 56e6 0 0 -2047.5)
+Itone_p15 0 test_p dc 0 sin(0 5u 60e6 0 0 -2362.5)
+Itone_p16 0 test_p dc 0 sin(0 5u 64e6 0 0 -2700)
+Itone_n1 test_n 0 dc 0 sin(0 5u 4e6 0 0 0)
+Itone_n2 test_n 0 dc 0 sin(0 5u 8e6 0 0 -22.5)
+Itone_n3 test_n 0 dc 0 sin(0 5u 12e6 0 0 -67.5)
+Itone_n4 test_n 0 dc 0 sin(0 5u 16e6 0 0 -135)
+Itone_n5 test_n 0 dc 0 sin(0 5u 20e6 0 0 -225)
+Itone_n6 test_n 0 dc 0 sin(0 5u 24e6 0 0 -337.5)
+Itone_n7 test_n 0 dc 0 sin(0 5u 28e6 0 0 -472.5)
+Itone_n8 test_n 0 dc 0 sin(0 5u 32e6 0 0 -630)
+Itone_n9 test_n 0 dc 0 sin(0 5u 36e6 0 0 -810)
+Itone_n10 test_n 0 dc 0 sin(0 5u 40e6 0 0 -1012.5)
+Itone_n11 test_n 0 dc 0 sin(0 5u 44e6 0 0 -1237.5)
+Itone_n12 test_n 0 dc 0 sin(0 5u 48e6 0 0 -1485)
+Itone_n13 test_n 0 dc 0 sin(0 5u 52e6 0 0 -1755)
+Itone_n14 test_n 0 dc 0 sin(0 5u 56e6 0 0 -2047.5)
+Itone_n15 test_n 0 dc 0 sin(0 5u 60e6 0 0 -2362.5)
+Itone_n16 test_n 0 dc 0 sin(0 5u 64e6 0 0 -2700)
 
 .control
 set num_threads=1
-save out_p out_n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save out_p out_n lo_p lo_n vsense_p#branch vsense_n#branch
 
-* Sweep the high range
+* Sweep the high range with the quad held switched
 ac dec 40 100k 3g
 let zside = mag(v(out_p) - v(out_n))
 meas ac r_eff_ohm find zside at=44e6
-meas ac zmax_high max zside
-let peaking_high_db = db(zmax_high/r_eff_ohm)
 echo "r_eff_ohm = $&r_eff_ohm"
-echo "peaking_high_db = $&peaking_high_db"
-set peaking_high = $&peaking_high_db
+wrdata load_switched_high.txt zside
 
-* Sweep the low range
+* Sweep the low range with the quad held switched
 alterparam high=0
 reset
 ac dec 40 100k 3g
 let zside = mag(v(out_p) - v(out_n))
 meas ac r_eff_low_ohm find zside at=44e6
-meas ac zmax_low max zside
-let peaking_low_db = db(zmax_low/r_eff_low_ohm)
 echo "r_eff_low_ohm = $&r_eff_low_ohm"
-echo "peaking_low_db = $&peaking_low_db"
+wrdata load_switched_low.txt zside
 
-* Report the worse range
-let peaking_db = peaking_low_db
-if $peaking_high > peaking_low_db
-  let peaking_db = $peaking_high
-end
-echo "peaking_db = $&peaking_db"
+* Run the LO in the high range
+* The window starts after 150 ns, about six time constants of the load's
+* gate loop at its slowest corner.
+alterparam hold=0
+alterparam high=1
+reset
+tran 20p 400n 150n 20p
+linearize out_p out_n lo_p lo_n vsense_p#branch vsense_n#branch
+let vdiff = v(out_p) - v(out_n)
+let itest = vsense_p#branch + vsense_n#branch
+let lodiff = v(lo_p) - v(lo_n)
+let lo_gate_vpp = vecmax(lodiff) - vecmin(lodiff)
+echo "lo_gate_vpp = $&lo_gate_vpp"
+wrdata load_running_high.txt vdiff itest
+
+* Run the LO in the low range
+alterparam high=0
+reset
+tran 20p 400n 150n 20p
+linearize out_p out_n vsense_p#branch vsense_n#branch
+let vdiff = v(out_p) - v(out_n)
+let itest = vsense_p#branch + vsense_n#branch
+wrdata load_running_low.txt vdiff itest
 .endc
 .end

@@ -1,15 +1,19 @@
-* Ingmix active load impedance and peaking
+* Ingmix active load impedance in operation
 .include $ROOT/ip/ingmix.spice
 
 * Supply and reference
 vvdd vdd 0 dc {vdd}
 iiref 0 iref dc 100u
 
-* RF and LO ports idle in 50 ohm, so the quad rests balanced
+* RF port idle in 50 ohm with the bench DC block and pad
 rrf 0 rf_block 50
 cblock rf_block rf_in 100p
 cpad rf_in 0 0.3p
-rlo 0 lo_in 50
+
+* LO at 0 dBm available from 50 ohm
+* The .ac runs at its operating point, where the source sits at 0 V.
+vlo lo_source 0 dc 0 sin(0 0.632456 888e6)
+rlo lo_source lo_in 50
 
 * Range select through 1 kOhm
 .param high=1
@@ -23,47 +27,108 @@ cload_n if_n 0 1p
 
 xdut vdd 0 rf_in lo_in if_p if_n range iref ingmix
 
-* Inject a differential test current into the load nodes
+* Hold the quad switched for the .ac
+* A DC current through each gate's 20 kOhm bias resistor in the LO balun
+* lifts lo_p and lowers lo_n by 0.19 to 0.25 V over the corners, so x_p
+* reaches out_p and x_n reaches out_n. The gates keep the balun's own AC
+* impedance. The transient sets the current to zero.
+.param hold=11u
+ihold_p 0 xdut.lo_p dc {hold}
+ihold_n xdut.lo_n 0 dc {hold}
+
+* Inject a differential test current for the .ac
 * The ports of the core are reached by their hierarchical names, so the drain
 * loading of the quad and the buffer stays exactly as in the mixer.
 iinject_p 0 xdut.out_p dc 0 ac 0.5
 iinject_n 0 xdut.out_n dc 0 ac 0.5 180
 
+* Inject 5 uA a side at each test frequency for the transient
+* Sixteen tones on the 4 MHz grid of the 250 ns window, 4 to 64 MHz, with
+* Schroeder phases to keep the crest low. Sense sources record the current.
+vsense_p test_p xdut.out_p dc 0
+vsense_n xdut.out_n test_n dc 0
+itone_p1 0 test_p dc 0 sin(0 5u 4e6 0 0 0)
+itone_p2 0 test_p dc 0 sin(0 5u 8e6 0 0 -22.5)
+itone_p3 0 test_p dc 0 sin(0 5u 12e6 0 0 -67.5)
+itone_p4 0 test_p dc 0 sin(0 5u 16e6 0 0 -135)
+itone_p5 0 test_p dc 0 sin(0 5u 20e6 0 0 -225)
+itone_p6 0 test_p dc 0 sin(0 5u 24e6 0 0 -337.5)
+itone_p7 0 test_p dc 0 sin(0 5u 28e6 0 0 -472.5)
+itone_p8 0 test_p dc 0 sin(0 5u 32e6 0 0 -630)
+itone_p9 0 test_p dc 0 sin(0 5u 36e6 0 0 -810)
+itone_p10 0 test_p dc 0 sin(0 5u 40e6 0 0 -1012.5)
+itone_p11 0 test_p dc 0 sin(0 5u 44e6 0 0 -1237.5)
+itone_p12 0 test_p dc 0 sin(0 5u 48e6 0 0 -1485)
+itone_p13 0 test_p dc 0 sin(0 5u 52e6 0 0 -1755)
+itone_p14 0 test_p dc 0 sin(0 5u 56e6 0 0 -2047.5)
+itone_p15 0 test_p dc 0 sin(0 5u 60e6 0 0 -2362.5)
+itone_p16 0 test_p dc 0 sin(0 5u 64e6 0 0 -2700)
+itone_n1 test_n 0 dc 0 sin(0 5u 4e6 0 0 0)
+itone_n2 test_n 0 dc 0 sin(0 5u 8e6 0 0 -22.5)
+itone_n3 test_n 0 dc 0 sin(0 5u 12e6 0 0 -67.5)
+itone_n4 test_n 0 dc 0 sin(0 5u 16e6 0 0 -135)
+itone_n5 test_n 0 dc 0 sin(0 5u 20e6 0 0 -225)
+itone_n6 test_n 0 dc 0 sin(0 5u 24e6 0 0 -337.5)
+itone_n7 test_n 0 dc 0 sin(0 5u 28e6 0 0 -472.5)
+itone_n8 test_n 0 dc 0 sin(0 5u 32e6 0 0 -630)
+itone_n9 test_n 0 dc 0 sin(0 5u 36e6 0 0 -810)
+itone_n10 test_n 0 dc 0 sin(0 5u 40e6 0 0 -1012.5)
+itone_n11 test_n 0 dc 0 sin(0 5u 44e6 0 0 -1237.5)
+itone_n12 test_n 0 dc 0 sin(0 5u 48e6 0 0 -1485)
+itone_n13 test_n 0 dc 0 sin(0 5u 52e6 0 0 -1755)
+itone_n14 test_n 0 dc 0 sin(0 5u 56e6 0 0 -2047.5)
+itone_n15 test_n 0 dc 0 sin(0 5u 60e6 0 0 -2362.5)
+itone_n16 test_n 0 dc 0 sin(0 5u 64e6 0 0 -2700)
+
 .control
 set num_threads=1
-save xdut.out_p xdut.out_n
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save xdut.out_p xdut.out_n xdut.lo_p xdut.lo_n vsense_p#branch vsense_n#branch
 
-* Sweep the high range
+* Sweep the high range with the quad held switched
 ac dec 40 100k 3g
 let zside = mag(v(xdut.out_p) - v(xdut.out_n))
 meas ac r_eff_ohm find zside at=44e6
 let ztarget = zside*0 + r_eff_ohm/sqrt(2)
 meas ac pole_hz when zside=ztarget rise=1
-meas ac zmax_high max zside
 let pole_mhz = pole_hz/1e6
-let peaking_high_db = db(zmax_high/r_eff_ohm)
 echo "r_eff_ohm = $&r_eff_ohm"
 echo "pole_mhz = $&pole_mhz"
-echo "peaking_high_db = $&peaking_high_db"
-set peaking_high = $&peaking_high_db
+wrdata load_switched_high.txt zside
 
-* Sweep the low range
+* Sweep the low range with the quad held switched
 alterparam high=0
 reset
 ac dec 40 100k 3g
 let zside = mag(v(xdut.out_p) - v(xdut.out_n))
 meas ac r_eff_low_ohm find zside at=44e6
-meas ac zmax_low max zside
-let peaking_low_db = db(zmax_low/r_eff_low_ohm)
 echo "r_eff_low_ohm = $&r_eff_low_ohm"
+wrdata load_switched_low.txt zside
 
-echo "peaking_low_db = $&peaking_low_db"
+* Run the LO in the high range
+* The window starts after 150 ns, about six time constants of the load's
+* gate loop at its slowest corner.
+alterparam hold=0
+alterparam high=1
+reset
+tran 20p 400n 150n 20p
+linearize xdut.out_p xdut.out_n xdut.lo_p xdut.lo_n vsense_p#branch vsense_n#branch
+let vdiff = v(xdut.out_p) - v(xdut.out_n)
+let itest = vsense_p#branch + vsense_n#branch
+let lodiff = v(xdut.lo_p) - v(xdut.lo_n)
+let lo_gate_vpp = vecmax(lodiff) - vecmin(lodiff)
+echo "lo_gate_vpp = $&lo_gate_vpp"
+wrdata load_running_high.txt vdiff itest
 
-* Report the worse range
-let peaking_db = peaking_low_db
-if $peaking_high > peaking_low_db
-  let peaking_db = $peaking_high
-end
-echo "peaking_db = $&peaking_db"
+* Run the LO in the low range
+alterparam high=0
+reset
+tran 20p 400n 150n 20p
+linearize xdut.out_p xdut.out_n vsense_p#branch vsense_n#branch
+let vdiff = v(xdut.out_p) - v(xdut.out_n)
+let itest = vsense_p#branch + vsense_n#branch
+wrdata load_running_low.txt vdiff itest
 .endc
 .end
