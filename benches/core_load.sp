@@ -14,10 +14,10 @@ Vrange range 0 {vdd*high}
 * switch gate bias. Its other outputs face a resistor each.
 Iref 0 iref 100u
 Xbias vdd 0 iref ib_rf ib_gm ib_bleed ib_lo ib_buf vsw bias
-Rrf ib_rf 0 5k
-Rgm ib_gm 0 5k
-Rbuf ib_buf 0 5k
-Rbleed vdd ib_bleed 20k
+Rib_rf ib_rf 0 5k
+Rib_gm ib_gm 0 5k
+Rib_buf ib_buf 0 5k
+Rib_bleed vdd ib_bleed 20k
 Vlo lo_source 0 dc 0 sin(0 0.632456 888e6)
 Rlo lo_source lo_in 50
 Xlo vdd 0 lo_in lo_p lo_n vsw ib_lo lo_balun
@@ -35,12 +35,17 @@ Vs_p s_p 0 0.15
 Vs_n s_n 0 0.15
 
 * Stand in for the buffer input
-* The IF buffer's input is 89 fF and 9.4 uS a side at 44 MHz and tt, from an
-* ac run of ip/if_buffer.spice with its 750 ohm and 1 pF load.
-Cbuf_p out_p 0 89f
-Cbuf_n out_n 0 89f
-Rbuf_p out_p 0 106k
-Rbuf_n out_n 0 106k
+* The IF buffer's input is 137 fF and 9.3 uS a side at 44 MHz and tt, from an
+* ac run of ip/if_buffer.spice with its 750 ohm and 1 pF load, its coupling
+* caps' bottom plates on the follower gates. The 60 fF beside it is the
+* budget for the route and the coupling cap's top plate, which the buffer's
+* schematic carries as estimated wire load at its inputs.
+Cbuf_p out_p 0 137f
+Cbuf_n out_n 0 137f
+Rbuf_p out_p 0 108k
+Rbuf_n out_n 0 108k
+Cwire_p out_p 0 60f
+Cwire_n out_n 0 60f
 
 Xcore vdd 0 x_p x_n s_p s_n lo_p lo_n out_p out_n range core
 

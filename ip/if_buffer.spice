@@ -42,8 +42,10 @@ XRrep vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=13 $ 14 kOhm, 0.35 V of si
 XCgate vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF decoupling to VSS
 
 * Couple the IF into the followers
-XCc_p gate_p out_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ 6 pF, 2 % loss into the gate and 0.3 MHz high-pass with Rg
-XCc_n gate_n out_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ matched to XCc_p
+* The bottom plates face the follower gates, so the IF nodes carry only the
+* top plates.
+XCc_p out_p gate_p sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ 6 pF, 2 % loss into the gate and 0.3 MHz high-pass with Rg
+XCc_n out_n gate_n sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62 $ matched to XCc_p
 XRg_p vgate gate_p VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ 100 kOhm gate bias
 XRg_n vgate gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ matched to XRg_p
 
@@ -52,8 +54,13 @@ XMsf_p VDD gate_p IF_P VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 
 XMsf_n VDD gate_n IF_N VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMsf_p
 
 * Add estimated wire loads
-Cw_gate_p gate_p VSS 10f $ estimated wire load
-Cw_gate_n gate_n VSS 10f $ estimated wire load
+* Each IF input carries 60 fF, the budget for the joined cell: about 45 fF
+* for 300 um of route from the core's edge and 15 fF for the coupling cap's
+* top plate and via stack. Each gate carries the cap's bottom plate.
+Cw_out_p out_p VSS 60f $ estimated wire load, route from the core and top plate
+Cw_out_n out_n VSS 60f $ estimated wire load, route from the core and top plate
+Cw_gate_p gate_p VSS 60f $ estimated wire load, 50 fF of bottom plate
+Cw_gate_n gate_n VSS 60f $ estimated wire load, 50 fF of bottom plate
 Cw_vgate vgate VSS 10f $ estimated wire load
 Cw_vrep vrep VSS 5f $ estimated wire load
 Cw_pmir pmir VSS 5f $ estimated wire load
