@@ -188,8 +188,12 @@ XRhold_b shunt_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ matched to XRho
 
 * Roll off the LO at the IF nodes
 * Two caps face opposite ways so each IF node sees the same bottom plate.
-XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ 0.26 pF, half of a 0.52 pF differential cap that rolls the LO off at the IF nodes
-XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2 $ matches XCpole_a
+* The IF nodes' own wiring and the buffer's route already hold most of the
+* LO roll-off, so these stay small, and a second pole behind the followers
+* takes the rest. A larger cap here lowers the IF pole and makes the load's
+* impedance peak above its 44 MHz value.
+XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.075 pF, half of a 0.15 pF differential cap
+XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ matches XCpole_a
 
 * Drive the range switches
 XMinv_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size

@@ -53,6 +53,13 @@ XRg_n vgate gate_n VSS sky130_fd_pr__res_high_po w=0.35 l=99.5 $ matched to XRg_
 XMsf_p VDD gate_p IF_P VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ gm 14 mS at 1 mA, body effect caps A_buf near 0.73
 XMsf_n VDD gate_n IF_N VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matched to XMsf_p
 
+* Roll off the LO behind the followers
+* Two caps face opposite ways so each output sees the same bottom plate. With
+* the followers' 60 ohm they put a pole near 600 MHz, which takes about 4 dB
+* off the LO and 0.02 dB off the IF.
+XCout_a IF_P IF_N sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, half of a 2 pF differential cap
+XCout_b IF_N IF_P sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ matches XCout_a
+
 * Add estimated wire loads
 * Each IF input carries 60 fF, the budget for the joined cell: about 45 fF
 * for 300 um of route from the core's edge and 15 fF for the coupling cap's
