@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from .load import load
 from .noise import noise
 from .spectrum import MeasureError, available_dbm, db, read_table, tone
 
@@ -147,5 +148,11 @@ def compression(folder):
     return {f"p1db_{name}_dbm": one_db_point(sweep[name]) for name in RANGES}
 
 
-BENCHES = {"conversion": conversion, "twotone": twotone, "supply": supply, "noise": noise,
-           "compression": compression}
+BENCHES = {
+    "conversion": conversion,
+    "twotone": twotone,
+    "supply": supply,
+    "noise": noise,
+    "load": load,
+    "compression": compression,
+}
