@@ -218,3 +218,162 @@ make. Each case below names the run or test that shows its fix.
      - The block benches are [[bench]] entries of signoff/ingmix.toml that no
        row reads, run with signoff sim. scripts/corner_header.sh is removed.
      - make blocks; the core_load row of signoff/core.toml
+
+Review of releases two and three
+--------------------------------
+
+Releases two and three were reviewed after they landed, from the drawn core's
+GDS and extraction, from every netlist and bench, and by driving the model on
+cases that its sign-off never compared. Release four answers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Both load rows rested the quad balanced. With the LO running the
+       extracted core peaked 1.05 dB at ss_cold, and 1.29 dB with the quad held
+       switched.
+     - high
+     - Both benches read the higher of an .ac with the quad held switched and
+       a transient with the LO running and 5 uA test tones on the 4 MHz grid,
+       in both ranges. The IF pole caps shrink to 0.075 pF, and a pole behind
+       the followers takes the LO roll-off they gave up. The rows are judged
+       with a budget of 60 fF a side of route and plate capacitance carried in
+       ip/if_buffer.spice.
+     - load_stability and core_load_stability at tt, ss_cold and ff_hot;
+       lo_feedthrough on 8 samples
+   * - D2
+     - The noise estimate implied 15.85 dB of conversion gain at tt against a
+       measured 14.82 dB and left out three sources that raise it.
+     - medium
+     - The deck's own transient gives the gain. Image, the sidebands of 3, 5
+       and 7 LO with weights (2/(n pi))^2 and a tail bound, the switches and
+       LO chain while both conduct, and the gate resistance are added, and
+       each term is printed.
+     - noise at three corners; the design log compares the old and new
+       estimate term by term
+   * - D3
+     - The model's supply coefficient held a typed 1 % of the common mode.
+     - high (model)
+     - The matched coefficient of each range comes from a window of the model
+       bench's chain transient with the LO switching. Mismatch is a documented
+       input, supply_imbalance, that defaults to zero.
+     - model bench at every corner; the design log compares it with the
+       supply bench at tt
+   * - D4
+     - A RANGE change put a 7 to 24 mV step on the model's IF.
+     - high (model)
+     - Both ranges' filters run every step and RANGE selects the output.
+     - make model-test, the mean IF within one IF period of a change at eight
+       phases in both directions; the planted bug model_idle_range
+   * - D5
+     - A driver at 0 V DC on RF_IN gave no IF from the model.
+     - medium (model)
+     - RF_IN is high-passed inside the model as the bench's DC block does, and
+       rf_dc_v is gone.
+     - make model-test at 0 V and 0.5 V DC; the planted bug model_dc_coupled
+   * - D6
+     - The model's IIP3 was 0.66 to 0.95 dB optimistic, and no fit could fail.
+     - medium (model)
+     - c3 is fitted to a two-tone window of the chain and c5 carries the
+       compression windows. IIP3 is judged at -24 dBm a tone, which no fit
+       reads. Each fit has a stated bound that fails the bench.
+     - model_iip3 row of signoff/ingmix.toml, at most 1 dB at every corner
+   * - D7
+     - The model accepted zero, negative and underflowing figures.
+     - low (model)
+     - The parameter reader refuses them and bounds c3, c5 and if_cm_v.
+     - tests/test_model.py
+   * - D8
+     - Every trunk-to-track via3 was one cut, carrying up to 64 % of its limit.
+     - medium (layout)
+     - Every via2 to via4 outside a MIM plate has two cuts or more, trunk
+       vias are 2 by 2, and layout/devices.py refuses a lone cut.
+     - make layout; tests/test_layout.py; cut counts in the design log
+   * - D9
+     - The core's pins sit inside its boundary, so the joined cell would run
+       LO past the IF.
+     - medium (layout)
+     - Not in this release. The ports move to the cell edge with a LEF when
+       the blocks are joined, and the row is in signoff/pending.
+     - lef check of the joined cell, to come
+   * - D10
+     - The Csh arrays, the quad and the loads had no tap ring.
+     - low (layout)
+     - Closed p-tap rings tied to VSS around the quad, the loads and each Csh
+       array.
+     - drc and lvs of signoff/core.toml
+   * - D11
+     - The quad's gate fingers were contacted at one end only, about 306 ohm
+       a switch, and no bench saw it.
+     - low (noise)
+     - Every gate finger of 5 um or more is contacted at both ends, about
+       95 ohm a switch as drawn, and the noise estimate counts that
+       resistance.
+     - noise; lvs of signoff/core.toml
+   * - D12
+     - The datasheet's compression point held at tt only.
+     - low (doc)
+     - make compression interpolates the input 1 dB point of each range, and
+       the datasheet gives it at three corners.
+     - make compression at tt, ss_cold and ff_hot, recorded
+   * - D13
+     - CI's CPU was 2.15 to 2.29 CPU-hours against 2.5.
+     - medium (budget)
+     - The transients step at 20 ps, and conversion and supply settle for
+       250 ns, each checked against its 10 ps run at tt and on two samples.
+       Each bench has a CPU budget in the design log.
+     - CI's CPU sum in the design log
+
+Review of the plan for releases four to seven
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The benches in operation, the noise deck's gain transient and the
+       model's two-tone runs add about 0.54 CPU-hours.
+     - high
+     - The steps were validated first (D13), and each new bench was timed.
+     - CI's CPU sum, 2.0 CPU-hours or less
+   * - P2
+     - Once the balun is drawn, sink_replica_width patches only its schematic.
+     - high (fault)
+     - Each layout script will read its sizes from its schematic, and each
+       circuit fault will carry build = "make layout". The balun is drawn in
+       release five.
+     - sink_replica_width with the balun drawn, to come
+   * - P3
+     - Every lever that raises the RF current at the quad costs IIP3.
+     - high
+     - Release five cuts noise at fixed gain first. This release gives the
+       upper-bound estimate that it works against.
+     - noise and iip3_low at three corners, to come
+   * - P4
+     - A cubic fitted to two tones compresses too much at -12 dBm.
+     - medium (model)
+     - The fifth-order term c5 carries the large-signal shape, and IIP3 is
+       judged at a level that no fit reads.
+     - model bench's IIP3 error and fit residuals at three corners
+   * - P5
+     - The joined cell adds IF-node capacitance, and smaller pole caps cost
+       LO feedthrough.
+     - medium
+     - A budget of 60 fF a side for the route and the coupling caps' top
+       plates, whose bottom plates now face the follower gates. The LO is
+       rolled off behind the followers as well.
+     - load_stability in operation with the budget; lo_feedthrough on 8
+       samples

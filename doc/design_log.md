@@ -380,3 +380,29 @@ The datasheet's "about -16 dBm for 1 dB of compression" held at tt only (review 
 | ff_hot | 12.19 dB | -15.2 dBm | 6.78 dB | -13.0 dBm |
 
 ss_cold compresses first, because its higher gain puts more swing on the IF pins, which sit lowest there.
+
+### Load in operation
+
+benches/load.sp and benches/core_load.sp now read the load's peaking in operation, as the higher of an .ac over 100 kHz to 3 GHz with the quad held switched (a DC current through each switch gate's bias resistor moves the gates 0.19 to 0.25 V apart) and a transient with the LO running and sixteen 5 uA test tones from 4 to 64 MHz on the 4 MHz grid, in both ranges. measure/load.py reads each impedance by a coherent DFT against the 44 MHz tone, with tests in tests/test_load.py.
+
+The IF pole caps shrank from 0.26 to 0.075 pF a half, because a large cap lowers the IF pole and lifts the plateau near 16 MHz above the 44 MHz value. A 2 pF differential cap behind the followers rolls off the LO that the pole caps gave up (a pole near 600 MHz with the followers' 60 ohm, 0.02 dB at the IF). The buffer's coupling caps now face their bottom plates onto the follower gates, and each IF node carries 60 fF of estimated route and top-plate capacitance in ip/if_buffer.spice, the budget for the joined cell.
+
+`signoff sim signoff/ingmix.toml load --corner tt,ss_cold,ff_hot --samples 0 -j 3` on the merged design (commit 25b6c74, extracted core) gave:
+
+| Corner | Held switched, high | Held switched, low | LO running, high | LO running, low | peaking_db |
+|---|---|---|---|---|---|
+| tt | 0.35 dB | 0.15 dB | 0.31 dB | 0.20 dB | 0.35 dB |
+| ss_cold | 0.54 dB | 0.16 dB | 0.45 dB | 0.20 dB | 0.54 dB |
+| ff_hot | 0.20 dB | 0.26 dB | 0.18 dB | 0.32 dB | 0.32 dB |
+
+`signoff run signoff/core.toml` on the same commit ended in SIGNOFF PASS, with core_load_stability at 0.32 to 0.49 dB (worst at ss_cold) and the cex_unit_via fault caught. LO feedthrough on 8 samples was not rerun on the merged design before the CI run, which makes it.
+
+### Layout practice of the core
+
+layout/devices.py now draws cut arrays, refuses any via2 to via4 of fewer than two cuts outside a MIM unit, contacts gate fingers at both ends and draws closed tap rings. In the core every trunk-to-track via3 is 2 by 2 (0.078 mA a cut at the load track, 16 % of the kit's limit, where one cut carried 61 to 64 %), every strap via2 has two cuts, the quad, the loads and each Csh array sit in p-tap rings tied to VSS, and every gate finger of 5 um or more is contacted at both ends. A quad switch's gate resistance falls from about 303 to about 95 ohm (poly at 48.2 ohm a square and 152 ohm a contact, by hand). One DRC failure was met: the quad ring stood 0.115 um from the LO collectors' via pads (m1.2), and it moved 0.12 um further out. On a copy of the same benches the high-range gain at tt moved from 14.824 to 14.797 dB, the nominal LO feedthrough from -60.0 to -55.2 dBc (the quad's both-end contacts alone), and the worst of 8 samples from -40.69 to -40.33 dBc, before the load change. The core is 158,710 um2. The two sides' load instances alternate four fingers at a time, and the out_p and out_n tracks stack above one another while only their trunks mirror.
+
+### Model for chip simulation
+
+The model runs both ranges' filters every step, high-passes RF_IN as the bench's DC block does, carries u - c3 u^3 + c5 u^5 with c3 fitted to a two-tone window and c5 to the compression windows, and takes its matched supply terms from a window of its chain transient with the LO switching (supply_imbalance defaults to zero). The parameter reader refuses the cases of review case D7, and two new planted bugs (model_idle_range, model_dc_coupled) guard the range change and the RF coupling. The chain's tones are fitted beside a quadratic drift. A first fit that also held every bin of the grid read the twotone bench's own table up to 3.9 dB off (-8.70 against -4.80 dBm on a run settled for 1000 ns), because a quadratic over one grid period is nearly a sum of the grid's bins. The fit now holds only the wanted tones and reads that table within 0.02 dB. The twotone bench itself reads -4.800 dBm after 1000 ns of settling and -4.797 dBm after 350 ns, so its plain DFT holds.
+
+`signoff sim signoff/ingmix.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 25b6c74 gave model_gain 0.077 to 0.215 dB (worst at ss_cold, limit 0.5 dB) and model_iip3 0.213 to 0.217 dB (limit 1 dB). The bench takes about 7 CPU-minutes a corner.
