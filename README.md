@@ -15,6 +15,8 @@ IREF ----->| bias: mirror bank and switch-gate replica |--> every block
 
 ## Results
 
+Release four's load, noise, model and compression figures come from the runs named in the last column and recorded in doc/design_log.md. The other rows are release three's and are rerun by every CI run.
+
 The core's figures come from its extracted layout and the other blocks' from their schematics, because only the core is drawn. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Run |
@@ -27,10 +29,13 @@ The core's figures come from its extracted layout and the other blocks' from the
 | S11, high range | -15.6 dB | -15.4 dB | -15.7 dB | at most -8 dB | match |
 | S11, low range | -15.6 dB | -15.5 dB | -15.8 dB | at most -8 dB | match |
 | Supply current | 11.4 mA | | | at most 20 mA | current |
-| Load impedance peaking | 0.53 dB | 0.77 dB | 0.37 dB | at most 1 dB | load |
-| SSB noise figure, estimate | 15.4 dB | 14.5 dB | 16.5 dB | at most 15 dB (stretch) | noise |
+| Load impedance peaking, in operation | 0.35 dB | 0.54 dB | 0.32 dB | at most 1 dB | load (commit 25b6c74) |
+| SSB noise figure, upper-bound estimate | 17.1 dB | 16.2 dB | 18.3 dB | at most 15 dB (stretch) | noise (commit 4a93353) |
 | LO feedthrough, worst of 8 samples | -40.7 dBc | | | at most -40 dBc (stretch) | conversion |
-| Model against transistors, worse range | 0.07 dB | 0.18 dB | 0.10 dB | at most 0.5 dB | model |
+| Model against transistors, worse range | 0.08 dB | 0.22 dB | 0.09 dB | at most 0.5 dB | model (commit 25b6c74) |
+| Model IIP3 against transistors, worse range | 0.21 dB | 0.22 dB | 0.21 dB | at most 1 dB (own row) | model (commit 25b6c74) |
+| Input 1 dB compression, high range | -16.5 dBm | -18.5 dBm | -15.2 dBm | | make compression (commit a73d747) |
+| Input 1 dB compression, low range | -14.0 dBm | -15.6 dBm | -13.0 dBm | | make compression (commit a73d747) |
 
 The figures come from `signoff run signoff/ingmix.toml --release` on commit 3773f07, on a clean clone, whose last line is `SIGNOFF PASS ingmix: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Every binding row is met at every corner, and both planted circuit faults are caught. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench of that run simulated the core's extraction. The model row compares the real-number model, characterised at each corner by the model bench, with that bench's own whole-chain transient. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot.
 
@@ -73,7 +78,7 @@ The project needs ngspice, Magic and Netgen, Icarus Verilog, the sky130A kit und
 
 ## Drawn core
 
-layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 158,930 um2 (0.16 mm2), most of it MIM: the two sides' 100 Cex units share one common-centroid array on top, and each side's 16 Csh units sit beside the devices. The quad is cross-coupled in two rows, the load fingers of the two sides alternate, and out_p and out_n mirror about the centre line. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
+layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 158,710 um2 (0.16 mm2), most of it MIM: the two sides' 100 Cex units share one common-centroid array on top, and each side's 16 Csh units sit beside the devices. The quad is cross-coupled in two rows, the load fingers of the two sides alternate, and out_p and out_n mirror about the centre line. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
 
 ![Drawn core](doc/core_layout.png)
 

@@ -22,7 +22,7 @@ A common-gate and common-source balun turns the single-ended RF input into a dif
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Process | SKY130 tt, ss with resistors and capacitors high, ff with both low |
-| RF input | 932 MHz, up to about -16 dBm in the high range for 1 dB of compression |
+| RF input | 932 MHz. Input 1 dB compression in the high range at -16.5 dBm (tt), -18.5 dBm (ss_cold) and -15.2 dBm (ff_hot), and in the low range at -14.0, -15.6 and -13.0 dBm, from make compression on commit a73d747 |
 | LO input | 888 MHz, 0 dBm available from 50 ohm |
 | IF load | 750 ohm differential, 1 pF to VSS on each pin |
 
