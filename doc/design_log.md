@@ -406,3 +406,18 @@ layout/devices.py now draws cut arrays, refuses any via2 to via4 of fewer than t
 The model runs both ranges' filters every step, high-passes RF_IN as the bench's DC block does, carries u - c3 u^3 + c5 u^5 with c3 fitted to a two-tone window and c5 to the compression windows, and takes its matched supply terms from a window of its chain transient with the LO switching (supply_imbalance defaults to zero). The parameter reader refuses the cases of review case D7, and two new planted bugs (model_idle_range, model_dc_coupled) guard the range change and the RF coupling. The chain's tones are fitted beside a quadratic drift. A first fit that also held every bin of the grid read the twotone bench's own table up to 3.9 dB off (-8.70 against -4.80 dBm on a run settled for 1000 ns), because a quadratic over one grid period is nearly a sum of the grid's bins. The fit now holds only the wanted tones and reads that table within 0.02 dB. The twotone bench itself reads -4.800 dBm after 1000 ns of settling and -4.797 dBm after 350 ns, so its plain DFT holds.
 
 `signoff sim signoff/ingmix.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3` on commit 25b6c74 gave model_gain 0.077 to 0.215 dB (worst at ss_cold, limit 0.5 dB) and model_iip3 0.213 to 0.217 dB (limit 1 dB). The bench takes about 7 CPU-minutes a corner.
+
+### CI of release four
+
+CI ran on a clean clone of commit 70704de with an empty HOME on eight cores and exited 0. The unit tests gave 126 passed, model-test passed its 21 checks, and both configurations ended in SIGNOFF PASS. `make test` took 963 s of wall time, and the shell counted 77 min 46 s of user and 34 s of system CPU time, 1.31 CPU-hours against the 2.0 that this release set and the 2.5 allowed. On 2 cores the same work needs about 40 minutes. In that run the LO feedthrough's worst of 8 samples is -42.26 dBc, the load peaking 0.54 dB at ss_cold, IIP3 in the low range -6.37 dBm at ss_cold, and high-range gain 12.30 to 17.88 dB over the corners.
+
+| Bench | CPU budget a run | Runs in CI |
+|---|---|---|
+| conversion | 100 s | 11, and one for quad_cross |
+| supply | 110 s | 16 |
+| twotone | 60 s | 3 |
+| current | 45 s | 1 |
+| noise | 60 s | 3 |
+| load | 150 s | 3 |
+| model | 420 s | 3 |
+| core_load, DRC, LVS and extraction of signoff/core.toml | 60 s in all | 1 |
