@@ -180,11 +180,3 @@ def test_command_line_prints_peaking(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(printed["peaking_db"]) == pytest.approx(pole_peaking_db(100e6), abs=2e-3)
-
-
-def test_command_line_fails_on_missing_tables(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure", "load", "--dir", str(tmp_path)],
-                            cwd=ROOT, capture_output=True, text=True)
-    assert result.returncode == 1
-    assert "no such table" in result.stderr
-    assert result.stdout == ""

@@ -107,8 +107,9 @@ def test_im3_below_floor_fails(tmp_path):
         figures.twotone(tmp_path)
 
 
-def test_command_line_fails_clearly(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure", "supply", "--dir", str(tmp_path)],
+@pytest.mark.parametrize("bench", ["supply", "load"])
+def test_command_line_fails_clearly(bench, tmp_path):
+    result = subprocess.run([sys.executable, "-m", "measure", bench, "--dir", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert "no such table" in result.stderr
