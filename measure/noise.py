@@ -10,12 +10,17 @@ LO_HZ = 888e6
 IF_HZ = RF_HZ - LO_HZ
 SOURCE = "rrf"
 REFERENCE = "rnoise_ref"
-FRONT_END = (".xrf.", ".xgm.", ".xbias.")
-IF_SIDE = (".xcore.", ".xlo.", ".xbuf.")
+CORE = ".xcore."
+CORE_NETLIST = "cells.spice"
+FRONT_END_BLOCKS = {"rf_balun": ".xrf.", "gm": ".xgm.", "bias": ".xbias."}
+IF_BLOCKS = {"lo_balun": ".xlo.", "buffer": ".xbuf."}
 LO_CHAIN = (".xlo.", ".xbias.")
-CORE_SWITCHES = (".xcore.",)
-SWITCH_MODEL = "nfet"
 HARMONICS = (3, 5, 7)
+
+# Nets of the core that the classification starts from or stops at
+DEGENERATION_NETS = ("s_p", "s_n")
+QUAD_SOURCE_NETS = ("x_p", "x_n")
+SUPPLY_NETS = ("VDD", "VSS")
 
 # Gate difference below which both switches of a pair conduct
 # Past 0.2 V a pair steers more than 94 % of its current at every corner.
@@ -95,9 +100,132 @@ def device_powers(values):
     return totals
 
 
-def group_power(powers, markers, model=""):
-    return sum(power for name, power in powers.items()
-               if any(marker in name for marker in markers) and model in name)
+def read_core_instances(path):
+    """Instances of the core subcircuit, each with its nets and model.
+
+    The run folder's netlist holds the core as the benches simulate it, the
+    schematic or the extraction, whose instance names differ.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such netlist")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    instances = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == "core"
+            continue
+        if keyword == ".ends":
+            if inside:
+                break
+            continue
+        if not inside or not keyword.startswith("x"):
+            continue
+        terminals = [word for word in words[1:] if "=" not in word]
+        if len(terminals) < 3:
+            raise MeasureError(f"{path}: core instance line '{line.strip()}' has too few nets")
+        instances[keyword] = {"nets": terminals[:-1], "model": terminals[-1].lower()}
+    if not instances:
+        raise MeasureError(f"{path}: no core subcircuit with instances")
+    return instances
+
+
+def conducting_nets(instance):
+    """The nets between which an instance carries current and makes noise."""
+    nets, model = instance["nets"], instance["model"]
+    if "fet" in model:
+        if len(nets) != 4:
+            raise MeasureError(f"a transistor of model {model} has {len(nets)} nets, not 4")
+        return (nets[0], nets[2])
+    if "res_" in model:
+        return tuple(nets[:2])
+    return ()
+
+
+def classify_core(instances):
+    """Sort the core's instances into degeneration, quad switches and the rest.
+
+    The degeneration is every instance that conducts between nets reached from
+    s_p and s_n without passing a supply, so the range switch and both halves
+    of Rd count whatever the extraction names them.
+    """
+    reached = set(DEGENERATION_NETS)
+    degeneration = set()
+    growing = True
+    while growing:
+        growing = False
+        for name, instance in instances.items():
+            nets = conducting_nets(instance)
+            if name in degeneration or not reached.intersection(nets):
+                continue
+            degeneration.add(name)
+            for net in nets:
+                if net not in reached and net not in SUPPLY_NETS:
+                    reached.add(net)
+                    growing = True
+    if not degeneration:
+        raise MeasureError("no core instance conducts from s_p or s_n, so the degeneration is unknown")
+    switches = {name for name, instance in instances.items()
+                if "nfet" in instance["model"] and name not in degeneration
+                and set(QUAD_SOURCE_NETS).intersection(conducting_nets(instance))}
+    if not switches:
+        raise MeasureError("no core transistor conducts from x_p or x_n, so the quad is unknown")
+    if reached.intersection(QUAD_SOURCE_NETS + ("out_p", "out_n")):
+        raise MeasureError("the degeneration reaches the quad or the IF nodes, so the core netlist is not understood")
+    return {"degeneration": degeneration, "switches": switches}
+
+
+def core_instance(entry):
+    """The core instance that a noise entry belongs to, or None outside the core."""
+    if CORE not in entry:
+        return None
+    return entry.split(CORE, 1)[1].split(".", 1)[0].lower()
+
+
+def block_power(powers, marker):
+    return sum(power for name, power in powers.items() if marker in name)
+
+
+def core_power(powers, members, inside):
+    """Noise of the core's entries whose instance is (or is not) among members."""
+    total = 0.0
+    for name, power in powers.items():
+        instance = core_instance(name)
+        if instance is not None and (instance in members) == inside:
+            total += power
+    return total
+
+
+def check_core_entries(powers, instances):
+    for name in powers:
+        instance = core_instance(name)
+        if instance is not None and instance not in instances:
+            raise MeasureError(f"noise entry {name} names no instance of the core netlist")
+
+
+def front_end_blocks(powers, classes):
+    """Front-end noise by block, the core's degeneration included."""
+    blocks = {block: block_power(powers, marker) for block, marker in FRONT_END_BLOCKS.items()}
+    blocks["degeneration"] = core_power(powers, classes["degeneration"], True)
+    return blocks
+
+
+def if_side_blocks(powers, classes):
+    """Noise that reaches the IF directly, by block, without the degeneration."""
+    blocks = {block: block_power(powers, marker) for block, marker in IF_BLOCKS.items()}
+    blocks["core"] = core_power(powers, classes["degeneration"], False)
+    return blocks
 
 
 def named_power(powers, device):
@@ -135,14 +263,17 @@ def conversion_gain(table):
     return signal / pin, both_conduct_fraction(table["lod"][:-1])
 
 
-def estimate(runs, gain, fraction, operating):
+def estimate(runs, gain, fraction, operating, instances):
     """SSB noise factor terms and figure, each referred to the source's own noise.
 
     runs maps each noise run's name to its values: signal and image at the RF,
     lo3_lower to lo7_upper at the LO harmonics' sidebands, held and balanced at
-    the IF.
+    the IF. instances is the core netlist, which sorts the core's devices.
     """
     powers = {name: device_powers(values) for name, values in runs.items()}
+    for run in powers.values():
+        check_core_entries(run, instances)
+    classes = classify_core(instances)
     reference_if = reference_power(powers["held"])
 
     # Refer the source through the measured gain
@@ -154,44 +285,62 @@ def estimate(runs, gain, fraction, operating):
     source_pin = source_output / path_gain * operating["pin_transfer"] ** 2
     reference = gain ** 2 * source_pin
 
-    # Convert the front end with the ideal switching gain
-    def converted(run, order, with_source):
+    # Refer the signal and image bands by ratio to the source
+    # Both reach the quad as currents at x_p and x_n and convert alike, so
+    # these ratios are exact for the held quad. The image's reference
+    # resistor transfer moves it from 844 to 932 MHz at out_p.
+    image_scale = reference_power(powers["signal"]) / reference_power(powers["image"])
+    signal_blocks = front_end_blocks(powers["signal"], classes)
+    image_blocks = front_end_blocks(powers["image"], classes)
+    factors = {
+        "front_end_signal": sum(signal_blocks.values()) / source_output,
+        "front_end_image": sum(image_blocks.values()) * image_scale / source_output,
+        "source_image": named_power(powers["image"], SOURCE) * image_scale / source_output,
+    }
+    by_block = {block: (signal_blocks[block] + image_blocks[block] * image_scale) / source_output
+                for block in signal_blocks}
+
+    # Bound the folded harmonics with the ideal switching gain
+    def converted(run, order):
         transfer = reference_if / reference_power(powers[run])
-        power = group_power(powers[run], FRONT_END)
-        if with_source:
-            power += named_power(powers[run], SOURCE)
+        power = sum(front_end_blocks(powers[run], classes).values()) + named_power(powers[run], SOURCE)
         return harmonic_weight(order) * transfer * power
 
-    terms = {
-        "front_end_signal": converted("signal", 1, False),
-        "image": converted("image", 1, True),
-    }
     folded = 0.0
     densest = 0.0
     for order in HARMONICS:
         for side in ("lower", "upper"):
-            term = converted(f"lo{order}_{side}", order, True)
+            term = converted(f"lo{order}_{side}", order)
             folded += term
             if order == HARMONICS[-1]:
                 densest = max(densest, term / harmonic_weight(order))
-    terms["folded_harmonics"] = folded + 2 * densest * harmonic_weight(1) * TAIL_SUM
-    terms["if_side"] = group_power(powers["held"], IF_SIDE)
+    factors["folded_harmonics"] = (folded + 2 * densest * harmonic_weight(1) * TAIL_SUM) / reference
+
+    # Take the IF side directly from the held quad
+    if_blocks = if_side_blocks(powers["held"], classes)
+    factors["if_side"] = sum(if_blocks.values()) / reference
+    for block, power in if_blocks.items():
+        by_block["if_" + block] = power / reference
 
     # Bound the switching transitions
     balanced = powers["balanced"]
-    transition = group_power(balanced, LO_CHAIN) + group_power(balanced, CORE_SWITCHES, SWITCH_MODEL)
-    terms["transition"] = fraction * transition
-    terms["gate_resistance"] = (fraction * 4 * operating["gate_ohm"] * operating["switch_gm_s"] ** 2
-                                * operating["reference_ohm"] * reference_if)
+    transition = (sum(block_power(balanced, marker) for marker in LO_CHAIN)
+                  + core_power(balanced, classes["switches"], True))
+    factors["transition"] = fraction * transition / reference
+    factors["gate_resistance"] = (fraction * 4 * operating["gate_ohm"] * operating["switch_gm_s"] ** 2
+                                  * operating["reference_ohm"] * reference_if / reference)
 
-    factor = 1.0 + sum(terms.values()) / reference
+    factor = 1.0 + sum(factors.values())
     figures = {
         "nf_ssb_db": 10.0 * math.log10(factor),
         "gain_db": db(gain),
         "both_conduct_fraction": fraction,
     }
-    for name, term in terms.items():
-        figures[name + "_factor"] = term / reference
+    for name, value in factors.items():
+        figures[name + "_factor"] = value
+    for block, value in by_block.items():
+        prefix = "" if block.startswith("if_") else "front_end_"
+        figures[prefix + block + "_share"] = value
     return figures
 
 
@@ -201,6 +350,7 @@ def noise(folder):
     gain, fraction = conversion_gain(table)
     operating = read_operating(folder / "noise_ops.txt",
                                ["pin_transfer", "switch_gm_s", "gate_ohm", "reference_ohm"])
+    instances = read_core_instances(folder / CORE_NETLIST)
     runs = {
         "signal": read_spectrum(folder / "noise_rf.txt"),
         "image": read_spectrum(folder / "noise_image.txt"),
@@ -210,4 +360,4 @@ def noise(folder):
     for order in HARMONICS:
         for side in ("lower", "upper"):
             runs[f"lo{order}_{side}"] = read_spectrum(folder / f"noise_lo{order}_{side}.txt")
-    return estimate(runs, gain, fraction, operating)
+    return estimate(runs, gain, fraction, operating, instances)
