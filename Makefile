@@ -9,7 +9,7 @@ CROSSINGS := ss_hot_lowvdd ff_hot_lowvdd ff_cold_highvdd
 # The layout scripts need the klayout Python package
 PYTHON ?= python3
 
-.PHONY: all test unit layout plots signoff conversion bench blocks headroom compression crossings lock clean model-test datasheet
+.PHONY: all test unit layout plots signoff conversion bench blocks headroom compression twotone-high crossings lock clean model-test datasheet
 
 all: test
 
@@ -64,6 +64,14 @@ headroom:
 # Sweep the input level in both ranges, outside CI
 compression: layout
 	signoff sim $(CONFIG) compression --corner $(CORNER) --samples 0 --out build/compression/$(CORNER)
+
+# Run the two-tone bench in the high range at one corner, outside CI
+# The deck runs the low range unless its .param high_range is 1, and then
+# prints iip3_high_dbm, which no row judges. twotone_high is the same deck
+# under a name that no row reads, so the run exits 0; signoff run judges the
+# low range's iip3_low_dbm alone.
+twotone-high: layout
+	signoff sim $(CONFIG) twotone_high --corner $(CORNER) --samples 0 --at high_range=1 --out build/twotone_high/$(CORNER)
 
 # Run the conversion bench at the crossings that the locked corners miss
 # The crossings are corners of crossings/ingmix.toml, outside CI.

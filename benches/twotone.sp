@@ -1,4 +1,4 @@
-* Ingmix two-tone intermodulation, low range
+* Ingmix two-tone intermodulation, either range
 .include $ROOT/ip/ingmix.spice
 
 * Supply and reference
@@ -16,8 +16,12 @@ cpad rf_in 0 0.3p
 vlo lo_source 0 dc 0 sin(0 0.632456 888e6)
 rlo lo_source lo_in 50
 
-* Low range through 1 kOhm
-vrange range_source 0 dc 0
+* Range select through 1 kOhm, the low range unless high_range = 1
+* signoff sim ... --at high_range=1 sets it. The deck names the range in
+* twotone_range.txt for the post script.
+.param high_range = 0
+.csparam high_range = {high_range}
+vrange range_source 0 dc {vdd*high_range}
 rrange range_source range 1k
 
 * IF load of the next stage
@@ -41,6 +45,7 @@ tran 20p 600n 350n
 linearize rf_source if_p if_n
 let src = v(rf_source)
 let ifd = v(if_p) - v(if_n)
-wrdata twotone_low.txt src ifd
+wrdata twotone.txt src ifd
+echo high_range = $&high_range > twotone_range.txt
 .endc
 .end

@@ -1,5 +1,6 @@
 """Bench figures from the transient tables that the decks write."""
 
+import re
 from pathlib import Path
 
 from .load import load
@@ -71,17 +72,34 @@ def iip3(table):
             raise MeasureError("IM3 product lies below the numerical floor, so IIP3 is undecided")
         intercepts.append(power + db(fundamental / product) / 2.0)
     return {
-        "iip3_low_dbm": min(intercepts),
+        "iip3_dbm": min(intercepts),
         "im3_lower_dbm": intercepts[0],
         "im3_upper_dbm": intercepts[1],
         "tone_dbm": power_low,
     }
 
 
+def read_range(path):
+    """The range that the two-tone deck ran, from the line 'high_range = 0' or '= 1' that it writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no range marker, so the range of the run is unknown")
+    text = path.read_text().strip()
+    match = re.fullmatch(r"high_range\s*=\s*(\S+)", text)
+    try:
+        value = float(match[1]) if match else None
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise MeasureError(f"{path}: garbled range marker '{text}', not 'high_range = 0' or 'high_range = 1'")
+    return "high" if value == 1.0 else "low"
+
+
 def twotone(folder):
-    """Two-tone test in the low range."""
-    table = read_table(Path(folder) / "twotone_low.txt", ["src", "ifd"])
-    return iip3(table)
+    """Two-tone test in the range that the deck's marker names: iip3_low_dbm or iip3_high_dbm."""
+    name = read_range(Path(folder) / "twotone_range.txt")
+    result = iip3(read_table(Path(folder) / "twotone.txt", ["src", "ifd"]))
+    return {f"iip3_{name}_dbm": result.pop("iip3_dbm"), **result}
 
 
 def supply(folder):

@@ -34,10 +34,12 @@ def write_table(path, columns, step_ps=100, window_ns=250, offsets=None):
 
 
 def write_case(name, folder):
-    """Write every table of a case into folder and return its expected figures."""
+    """Write every table and plain file of a case into folder and return its expected figures."""
     case = load_case(name)
     for table, content in case["tables"].items():
         columns = {key: value for key, value in content.items() if key != "offsets"}
         write_table(Path(folder) / f"{table}.txt", columns, case["step_ps"], case["window_ns"],
                     content.get("offsets"))
+    for file, text in case.get("files", {}).items():
+        Path(folder, f"{file}.txt").write_text(text + "\n")
     return case["bench"], case["expected"]

@@ -99,12 +99,53 @@ def test_incoherent_window_fails(tmp_path):
 
 
 def test_im3_below_floor_fails(tmp_path):
-    write_table(tmp_path / "twotone_low.txt", {
+    (tmp_path / "twotone_range.txt").write_text("high_range = 0\n")
+    write_table(tmp_path / "twotone.txt", {
         "src": [[932e6, 0.02, 0.0], [936e6, 0.02, 0.0]],
         "ifd": [[44e6, 0.03, 0.0], [48e6, 0.03, 0.0]],
     })
     with pytest.raises(MeasureError, match="numerical floor"):
         figures.twotone(tmp_path)
+
+
+# The two-tone deck's range marker names the IIP3 figure
+@pytest.mark.parametrize("marker, name, other", [
+    ("high_range = 0", "iip3_low_dbm", "iip3_high_dbm"),
+    ("high_range = 1", "iip3_high_dbm", "iip3_low_dbm"),
+    ("high_range=1.0", "iip3_high_dbm", "iip3_low_dbm"),
+])
+def test_range_marker_names_iip3(marker, name, other, tmp_path):
+    write_case("twotone_upper_worse", tmp_path)
+    (tmp_path / "twotone_range.txt").write_text(marker + "\n")
+    result = figures.twotone(tmp_path)
+    assert result[name] == pytest.approx(-10.0, abs=0.01)
+    assert other not in result
+
+
+def test_missing_range_marker_fails(tmp_path):
+    write_case("twotone_upper_worse", tmp_path)
+    (tmp_path / "twotone_range.txt").unlink()
+    with pytest.raises(MeasureError, match="no range marker"):
+        figures.twotone(tmp_path)
+
+
+@pytest.mark.parametrize("marker", ["", "high_range = 2", "high_range = 0.5", "high_range = nan",
+                                    "high_range =", "high_range = yes", "low", "high_range = 1\nhigh_range = 0"])
+def test_garbled_range_marker_fails(marker, tmp_path):
+    write_case("twotone_upper_worse", tmp_path)
+    (tmp_path / "twotone_range.txt").write_text(marker)
+    with pytest.raises(MeasureError, match="garbled range marker"):
+        figures.twotone(tmp_path)
+
+
+def test_command_line_names_high_range(tmp_path):
+    write_case("twotone_upper_worse", tmp_path)
+    (tmp_path / "twotone_range.txt").write_text("high_range = 1\n")
+    result = subprocess.run([sys.executable, "-m", "measure", "twotone", "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "iip3_high_dbm = -10" in result.stdout
+    assert "iip3_low_dbm" not in result.stdout
 
 
 @pytest.mark.parametrize("bench", ["supply", "load"])

@@ -3,9 +3,13 @@ bench = "twotone"
 step_ps = 100
 window_ns = 250
 
-[tables.twotone_low]
+[tables.twotone]
 src = [[932e6, 0.02, 0.0], [936e6, 0.02, 0.0]]
 ifd = [[44e6, 0.03, 0.0], [48e6, 0.03, 0.0], [40e6, 0.00003, 0.0], [52e6, 0.0003, 2.0]]
+
+# The range marker that the deck writes beside its table
+[files]
+twotone_range = "high_range = 0"
 
 [expected]
 iip3_low_dbm = -10.0

@@ -59,7 +59,7 @@ Run the tests (the unit tests of the measurement and the model, the model's test
 make test
 ```
 
-`make model-test` runs the model's self-checking testbench alone, and `make bench BENCH=model CORNER=tt` characterises the model at one corner and compares it with the transistors. `make datasheet RUN=FOLDER` draws the datasheet's plots from a finished sign-off run. `make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner. `make crossings` runs the conversion bench at three corners that the locked ones miss, and `make compression` sweeps the input level. These four run outside CI, and the design log keeps their results.
+`make model-test` runs the model's self-checking testbench alone, and `make bench BENCH=model CORNER=tt` characterises the model at one corner and compares it with the transistors. `make datasheet RUN=FOLDER` draws the datasheet's plots from a finished sign-off run. `make conversion CORNER=ss_cold` runs another corner, `make bench BENCH=supply CORNER=tt` any bench, `make blocks` every block's own bench and `make headroom` the operating-point headroom of the signal stack at every corner. `make crossings` runs the conversion bench at three corners that the locked ones miss, and `make compression` sweeps the input level. These four run outside CI, and the design log keeps their results. `make twotone-high CORNER=tt` runs the two-tone bench in the high range (the deck's `high_range = 1`, which `--at high_range=1` sets) and prints iip3_high_dbm, which no row judges.
 
 ## Ports
 
