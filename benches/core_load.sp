@@ -62,42 +62,11 @@ Iinject_p 0 out_p dc 0 ac 0.5
 Iinject_n 0 out_n dc 0 ac 0.5 180
 
 * Inject 5 uA a side at each test frequency for the transient
-* Sixteen tones on the 4 MHz grid of the 250 ns window, 4 to 64 MHz, with
-* Schroeder phases to keep the crest low. Sense sources record the current.
+* The sixteen tones a side stand in benches/load_tones.sp, which
+* benches/load.sp includes too. Sense sources record the current.
 Vsense_p test_p out_p dc 0
 Vsense_n out_n test_n dc 0
-Itone_p1 0 test_p dc 0 sin(0 5u 4e6 0 0 0)
-Itone_p2 0 test_p dc 0 sin(0 5u 8e6 0 0 -22.5)
-Itone_p3 0 test_p dc 0 sin(0 5u 12e6 0 0 -67.5)
-Itone_p4 0 test_p dc 0 sin(0 5u 16e6 0 0 -135)
-Itone_p5 0 test_p dc 0 sin(0 5u 20e6 0 0 -225)
-Itone_p6 0 test_p dc 0 sin(0 5u 24e6 0 0 -337.5)
-Itone_p7 0 test_p dc 0 sin(0 5u 28e6 0 0 -472.5)
-Itone_p8 0 test_p dc 0 sin(0 5u 32e6 0 0 -630)
-Itone_p9 0 test_p dc 0 sin(0 5u 36e6 0 0 -810)
-Itone_p10 0 test_p dc 0 sin(0 5u 40e6 0 0 -1012.5)
-Itone_p11 0 test_p dc 0 sin(0 5u 44e6 0 0 -1237.5)
-Itone_p12 0 test_p dc 0 sin(0 5u 48e6 0 0 -1485)
-Itone_p13 0 test_p dc 0 sin(0 5u 52e6 0 0 -1755)
-Itone_p14 0 test_p dc 0 sin(0 5u 56e6 0 0 -2047.5)
-Itone_p15 0 test_p dc 0 sin(0 5u 60e6 0 0 -2362.5)
-Itone_p16 0 test_p dc 0 sin(0 5u 64e6 0 0 -2700)
-Itone_n1 test_n 0 dc 0 sin(0 5u 4e6 0 0 0)
-Itone_n2 test_n 0 dc 0 sin(0 5u 8e6 0 0 -22.5)
-Itone_n3 test_n 0 dc 0 sin(0 5u 12e6 0 0 -67.5)
-Itone_n4 test_n 0 dc 0 sin(0 5u 16e6 0 0 -135)
-Itone_n5 test_n 0 dc 0 sin(0 5u 20e6 0 0 -225)
-Itone_n6 test_n 0 dc 0 sin(0 5u 24e6 0 0 -337.5)
-Itone_n7 test_n 0 dc 0 sin(0 5u 28e6 0 0 -472.5)
-Itone_n8 test_n 0 dc 0 sin(0 5u 32e6 0 0 -630)
-Itone_n9 test_n 0 dc 0 sin(0 5u 36e6 0 0 -810)
-Itone_n10 test_n 0 dc 0 sin(0 5u 40e6 0 0 -1012.5)
-Itone_n11 test_n 0 dc 0 sin(0 5u 44e6 0 0 -1237.5)
-Itone_n12 test_n 0 dc 0 sin(0 5u 48e6 0 0 -1485)
-Itone_n13 test_n 0 dc 0 sin(0 5u 52e6 0 0 -1755)
-Itone_n14 test_n 0 dc 0 sin(0 5u 56e6 0 0 -2047.5)
-Itone_n15 test_n 0 dc 0 sin(0 5u 60e6 0 0 -2362.5)
-Itone_n16 test_n 0 dc 0 sin(0 5u 64e6 0 0 -2700)
+.include $ROOT/benches/load_tones.sp
 
 .control
 set num_threads=1
