@@ -13,11 +13,10 @@ Vrange range 0 {vdd*high}
 * are the balun's own. The bias bank gives the balun its current and the
 * switch gate bias. Its other outputs face a resistor each.
 Iref 0 iref 100u
-Xbias vdd 0 iref ib_rf ib_gm ib_bleed ib_lo ib_buf vsw bias
+Xbias vdd 0 iref ib_rf ib_gm ib_lo ib_buf vsw bias
 Rib_rf ib_rf 0 5k
 Rib_gm ib_gm 0 5k
 Rib_buf ib_buf 0 5k
-Rib_bleed vdd ib_bleed 20k
 Vlo lo_source 0 dc 0 sin(0 0.632456 888e6)
 Rlo lo_source lo_in 50
 Xlo vdd 0 lo_in lo_p lo_n vsw ib_lo lo_balun

@@ -1,6 +1,6 @@
 * Ingmix bias bank
 
-.subckt bias VDD VSS IREF ib_rf ib_gm ib_bleed ib_lo ib_buf vsw
+.subckt bias VDD VSS IREF ib_rf ib_gm ib_lo ib_buf vsw
 
 * Take the reference current
 XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA diode, long for mirror accuracy
@@ -16,9 +16,6 @@ XMout_rf ib_rf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 p
 XMout_gm ib_gm pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
 XMout_lo ib_lo pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
 XMout_buf ib_buf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
-
-* Sink 50 uA from the bleed diode
-XMout_bleed ib_bleed IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ half of XMref
 
 * Replicate the switch for its gate bias
 * vsw is one switch VGS above a resistor drop, which holds x near 0.27 V with

@@ -1,5 +1,5 @@
 * Ingmix transconductor
-.subckt gm VDD VSS in_p in_n x_p x_n s_p s_n ibg ibb
+.subckt gm VDD VSS in_p in_n x_p x_n s_p s_n ibg
 
 * Bias the Gm gates from a replica
 XMrep ibg ibg source_rep VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ one Gm unit, 100 uA gives 0.6 mA in six
@@ -52,25 +52,12 @@ XRs_n4 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 XRs_n5 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 XRs_n6 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 
-* Mirror the bleed currents from VDD
-XMbleed_ref ibb ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 50 uA diode, wide for a VSG near 1.3 V at ss_cold
-* Decouple the bleed gates to VDD
-XCbleed1 VDD ibb sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7 pF in all
-XCbleed2 VDD ibb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCbleed3 VDD ibb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCbleed4 VDD ibb sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XMbleed_p1 x_p ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ six units give 0.3 mA, L of 1 um for low mismatch
-XMbleed_p2 x_p ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_p3 x_p ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_p4 x_p ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_p5 x_p ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_p6 x_p ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_n1 x_n ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ six units give 0.3 mA, L of 1 um for low mismatch
-XMbleed_n2 x_n ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_n3 x_n ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_n4 x_n ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_n5 x_n ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMbleed_n6 x_n ibb VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Bleed half the Gm current from VDD
+* A resistor makes about a fifteenth of the noise current of a PMOS source at
+* the same current, and the bleed injects straight into the quad's sources.
+* Its current follows VDD and the resistor corner, 0.24 to 0.39 mA.
+XRbleed_p VDD x_p VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 $ 5 kOhm, 0.3 mA at tt with x near 0.3 V
+XRbleed_n VDD x_n VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 $ matches XRbleed_p
 
 * Add estimated wire load
 Cw_source_rep source_rep VSS 5f

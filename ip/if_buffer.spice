@@ -7,7 +7,7 @@ XMref ib ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps
 XCref ib VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF decoupling of the mirror gate
 
 * Sink the positive follower
-XMsink_p1 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, ten sink 0.92 mA at 0.32 V VDS
+XMsink_p1 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, fourteen sink 1.3 mA for IM3 margin at ss_cold
 XMsink_p2 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_p3 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_p4 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
@@ -17,9 +17,13 @@ XMsink_p7 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XMsink_p8 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_p9 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_p10 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p11 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p12 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p13 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_p14 IF_P ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 
 * Sink the negative follower
-XMsink_n1 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, ten sink 0.92 mA at 0.32 V VDS
+XMsink_n1 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit, fourteen sink 1.3 mA for IM3 margin at ss_cold
 XMsink_n2 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_n3 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_n4 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
@@ -29,16 +33,20 @@ XMsink_n7 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20
 XMsink_n8 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_n9 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 XMsink_n10 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n11 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n12 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n13 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
+XMsink_n14 IF_N ib VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ unit
 
 * Bias the follower gates
-* A quarter unit pulls 25 uA through a PMOS mirror into a replica follower
-* standing on Rrep, so the outputs sit near 25 uA times Rrep above VSS.
-XMtap pmir ib VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ quarter unit, 25 uA
+* A 0.35 unit pulls 35 uA through a PMOS mirror into a replica follower
+* standing on Rrep, so the outputs sit near 35 uA times Rrep above VSS.
+XMtap pmir ib VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ 0.35 unit, 35 uA
 XMpdiode pmir pmir VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for mirror accuracy, wide for headroom
 XMpmirror vgate pmir VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMpdiode
 XCpmir pmir VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF decoupling to VDD
-XMrep vgate vgate vrep VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/40 of a follower at 1/40 of its current
-XRrep vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=13 $ 14 kOhm, 0.35 V of sink headroom
+XMrep vgate vgate vrep VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1/40 of a follower at about 1/40 of its current
+XRrep vrep VSS VSS sky130_fd_pr__res_high_po w=0.35 l=10.6 $ 11.4 kOhm, 0.38 V of sink headroom at 35 uA
 XCgate vgate VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF decoupling to VSS
 
 * Couple the IF into the followers

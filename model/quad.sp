@@ -22,8 +22,8 @@ cgate_n gate_source_n in_n 10p
 * Wire the Gm, LO chain, core and buffer
 * The quad sees the Gm's own output impedance, so the switching gain takes
 * in the RF current that the x nodes lose while the switches change over.
-xbias vdd 0 iref ib_rf ib_gm ib_bleed ib_lo ib_buf vsw bias
-xgm vdd 0 in_p in_n x_p x_n s_p s_n ib_gm ib_bleed gm
+xbias vdd 0 iref ib_rf ib_gm ib_lo ib_buf vsw bias
+xgm vdd 0 in_p in_n x_p x_n s_p s_n ib_gm gm
 xlo vdd 0 lo_in lo_p lo_n vsw ib_lo lo_balun
 xcore vdd 0 x_p x_n s_p s_n lo_p lo_n out_p out_n range core
 xbuf vdd 0 out_p out_n if_p if_n ib_buf if_buffer

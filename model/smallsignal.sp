@@ -20,9 +20,9 @@ vlo_p lo_p 0 dc 1.2
 vlo_n lo_n 0 dc 0.9
 
 * Wire the blocks
-xbias vdd 0 iref ib_rf ib_gm ib_bleed ib_lo ib_buf vsw bias
+xbias vdd 0 iref ib_rf ib_gm ib_lo ib_buf vsw bias
 xrf vdd 0 rf_in in_p in_n ib_rf rf_balun
-xgm vdd 0 in_p in_n x_p x_n s_p s_n ib_gm ib_bleed gm
+xgm vdd 0 in_p in_n x_p x_n s_p s_n ib_gm gm
 xcore vdd 0 x_p x_n s_p s_n lo_p lo_n out_p out_n range core
 xbuf vdd 0 out_p out_n if_p if_n ib_buf if_buffer
 

@@ -6,7 +6,6 @@
 * Supply and bias stand-ins
 Vsupply vdd 0 {vdd}
 Iibg 0 ibg DC 100u
-Iibb ibb 0 DC 50u
 
 * Hold the x nodes like the quad's switch sources
 Vx_p x_p 0 DC 0.4
@@ -25,7 +24,7 @@ XRd_p s_p rd_p 0 sky130_fd_pr__res_high_po w=5.73 l=1.67
 XMrange rd_p range rd_n 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRd_n rd_n s_n 0 sky130_fd_pr__res_high_po w=5.73 l=1.67
 
-Xgm vdd 0 in_p in_n x_p x_n s_p s_n ibg ibb gm
+Xgm vdd 0 in_p in_n x_p x_n s_p s_n ibg gm
 
 .control
 set num_threads=1
@@ -34,9 +33,6 @@ save all
 + @m.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[gm] @m.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[id]
 + @m.xgm.xmgm_n1.msky130_fd_pr__nfet_01v8[vdsat] @m.xgm.xmgm_n1.msky130_fd_pr__nfet_01v8[vds]
 + @m.xgm.xmgm_n1.msky130_fd_pr__nfet_01v8[id]
-+ @m.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[id] @m.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vds]
-+ @m.xgm.xmbleed_n1.msky130_fd_pr__pfet_01v8[id]
 
 * Check the operating point
 op
@@ -50,26 +46,22 @@ let vdsat_gm = @m.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[vdsat]
 let id_gm_p_ma = 6000*@m.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[id]
 let id_gm_n_ma = 6000*@m.xgm.xmgm_n1.msky130_fd_pr__nfet_01v8[id]
 let gm_over_id = @m.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[gm]/@m.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8[id]
-let i_bleed_p_ma = 6000*abs(@m.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[id])
-let i_bleed_n_ma = 6000*abs(@m.xgm.xmbleed_n1.msky130_fd_pr__pfet_01v8[id])
-let bleed_margin = abs(@m.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vdsat])
+let i_quad_p_ma = 1000*abs(i(Vx_p))
+let i_quad_n_ma = 1000*abs(i(Vx_n))
 let degen_drop_v = v(s_p)
 let v_gate = v(in_p)
 let v_ibg = v(ibg)
-let v_ibb = v(ibb)
 let idd_gm_ma = -1000*i(Vsupply)
 echo "vds_margin_gm = $&vds_margin_gm"
 echo "vdsat_gm = $&vdsat_gm"
 echo "id_gm_p_ma = $&id_gm_p_ma"
 echo "id_gm_n_ma = $&id_gm_n_ma"
 echo "gm_over_id = $&gm_over_id"
-echo "i_bleed_p_ma = $&i_bleed_p_ma"
-echo "i_bleed_n_ma = $&i_bleed_n_ma"
-echo "bleed_margin = $&bleed_margin"
+echo "i_quad_p_ma = $&i_quad_p_ma"
+echo "i_quad_n_ma = $&i_quad_n_ma"
 echo "degen_drop_v = $&degen_drop_v"
 echo "v_gate = $&v_gate"
 echo "v_ibg = $&v_ibg"
-echo "v_ibb = $&v_ibb"
 echo "idd_gm_ma = $&idd_gm_ma"
 
 * Measure Gm in the high range, at RF and at 1 MHz

@@ -55,10 +55,6 @@ let margin_xbuf_xmsink_p1_mv = 1000*(@m.xdut.xbuf.xmsink_p1.msky130_fd_pr__nfet_
 echo "margin_xbuf_xmsink_p1_mv = $&margin_xbuf_xmsink_p1_mv"
 
 * Print VSD minus |Vdsat| of each PMOS in the stack
-let margin_xgm_xmbleed_p1_mv = 1000*(abs(@m.xdut.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleed_p1.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xgm_xmbleed_p1_mv = $&margin_xgm_xmbleed_p1_mv"
-let margin_xgm_xmbleed_n1_mv = 1000*(abs(@m.xdut.xgm.xmbleed_n1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbleed_n1.msky130_fd_pr__pfet_01v8[vdsat]))
-echo "margin_xgm_xmbleed_n1_mv = $&margin_xgm_xmbleed_n1_mv"
 let margin_xcore_xmload_p1_mv = 1000*(abs(@m.xdut.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmload_p1.msky130_fd_pr__pfet_01v8[vdsat]))
 echo "margin_xcore_xmload_p1_mv = $&margin_xcore_xmload_p1_mv"
 let margin_xcore_xmload_n1_mv = 1000*(abs(@m.xdut.xcore.xmload_n1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xmload_n1.msky130_fd_pr__pfet_01v8[vdsat]))

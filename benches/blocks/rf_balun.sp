@@ -11,7 +11,6 @@ Vmeter_gm vdd vdd_gm 0
 * Bias stand-ins
 Iib 0 ib DC 100u
 Iibg 0 ibg DC 100u
-Iibb ibb 0 DC 50u
 
 * Drive RF_IN from 50 ohm through a bench DC block and the pad
 Vrf source 0 DC 0 AC 1
@@ -22,7 +21,7 @@ Cpad rf_in 0 0.3p
 Xbalun vdd_rf 0 rf_in in_p in_n ib rf_balun
 
 * Load with the Gm block, x held by the quad's switch sources
-Xgm vdd_gm 0 in_p in_n x_p x_n s_p s_n ibg ibb gm
+Xgm vdd_gm 0 in_p in_n x_p x_n s_p s_n ibg gm
 Vx_p x_p 0 DC 0.4
 Vx_n x_n 0 DC 0.4
 
