@@ -58,21 +58,27 @@ iprobe_x 0 xdut.x_p dc 0 ac 0
 *   1. A transient with the LO running gives the conversion gain from the RF
 *      pin to the IF and the time that the switch gates spend within 0.2 V of
 *      each other, where both switches of a pair conduct.
-*   2. .noise runs of the held quad at 932 MHz (signal), 844 MHz (image) and
-*      both sidebands of 3, 5 and 7 LO give the source and front-end noise.
-*      Each reaches the IF with the ideal switching gain 2/(n pi) of its LO
-*      harmonic, and the reference resistor's transfer at each frequency
-*      against 44 MHz scales it to the IF node. Harmonics from 9 LO up take
-*      the 7 LO density.
-*   3. A .noise run of the held quad at 44 MHz gives the loads, their R, the
+*   2. .noise runs of the held quad at 932 MHz (signal) and 844 MHz (image)
+*      give the front end's noise by ratio to the source's own in the same
+*      run. Both reach the quad as currents at x_p and x_n and convert alike,
+*      so these terms are exact for the held quad. The image is moved to
+*      932 MHz by the reference resistor's transfer at out_p. The front end
+*      is the balun, the Gm, the bias bank and the core's degeneration (Rd
+*      and its range switch, found by their nets from s_p and s_n).
+*   3. Both sidebands of 3, 5 and 7 LO are a bound. Each reaches the IF with
+*      the ideal switching gain 2/(n pi) of its harmonic, and harmonics from
+*      9 LO up take the 7 LO density.
+*   4. A .noise run of the held quad at 44 MHz gives the loads, their R, the
 *      switches, the LO chain and the buffer as they reach the IF directly.
-*   4. A .noise run of the balanced quad at 44 MHz gives the switches and the
-*      LO chain while both switches conduct, counted for the fraction of time
-*      found in step 1.
-*   5. The gate resistance of each switch adds 4kT gate_ohm gm^2 for the
-*      same fraction, with gm bounded by the held switch at x_p.
+*      The front end's 44 MHz noise is left out, because the double-balanced
+*      quad moves it away from the IF.
+*   5. A .noise run of the balanced quad at 44 MHz bounds the switches and
+*      the LO chain while both switches conduct, counted for the fraction of
+*      time found in step 1.
+*   6. The gate resistance of each switch adds a bound of 4kT gate_ohm gm^2
+*      for the same fraction, with gm bounded by the held switch at x_p.
 * The source's own noise in the signal band, through the measured gain, is
-* the reference of the noise factor.
+* the reference of the noise factor for steps 3 to 6.
 .control
 set num_threads=1
 set wr_singlescale

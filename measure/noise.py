@@ -176,13 +176,13 @@ def classify_core(instances):
                     growing = True
     if not degeneration:
         raise MeasureError("no core instance conducts from s_p or s_n, so the degeneration is unknown")
+    if reached.intersection(QUAD_SOURCE_NETS + ("out_p", "out_n")):
+        raise MeasureError("the degeneration reaches the quad or the IF nodes, so the core netlist is not understood")
     switches = {name for name, instance in instances.items()
                 if "nfet" in instance["model"] and name not in degeneration
                 and set(QUAD_SOURCE_NETS).intersection(conducting_nets(instance))}
     if not switches:
         raise MeasureError("no core transistor conducts from x_p or x_n, so the quad is unknown")
-    if reached.intersection(QUAD_SOURCE_NETS + ("out_p", "out_n")):
-        raise MeasureError("the degeneration reaches the quad or the IF nodes, so the core netlist is not understood")
     return {"degeneration": degeneration, "switches": switches}
 
 

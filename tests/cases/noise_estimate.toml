@@ -1,6 +1,7 @@
 # Noise runs of known content for the noise estimate
 # Each entry is a device's output noise power in units of 1e-18 V^2/Hz.
-# inoise is the input noise amplitude in units of 1e-9 V/sqrt(Hz).
+# inoise is the input noise amplitude in units of 1e-9 V/sqrt(Hz). The core's
+# instances are those of noise_cells.spice: x3 and x2 are its degeneration.
 
 [operating]
 pin_transfer = 0.5
@@ -16,13 +17,15 @@ lo_gate_peak = 0.4
 [runs.signal]
 inoise = 0.75
 "rrf" = 1.0
-"m.xdut.xrf.xmcg1.msky130_fd_pr__nfet_01v8" = 1.0
+"m.xdut.xrf.xmcg1.msky130_fd_pr__nfet_01v8" = 0.5
+"m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8" = 0.5
 "rnoise_ref" = 0.25
 
 [runs.image]
 inoise = 1.0
 "rrf" = 1.0
 "m.xdut.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8" = 1.0
+"r.xdut.xcore.x2.x0.rbody" = 0.5
 "rnoise_ref" = 0.5
 
 [runs.lo3_lower]
@@ -63,6 +66,7 @@ inoise = 1.0
 "m.xdut.xcore.x0.msky130_fd_pr__pfet_01v8" = 0.5
 "m.xdut.xbuf.xmsf_p.msky130_fd_pr__nfet_01v8" = 0.25
 "m.xdut.xgm.xmgm_p1.msky130_fd_pr__nfet_01v8" = 4.0
+"m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8" = 2.0
 
 [runs.balanced]
 inoise = 1.0
@@ -71,3 +75,4 @@ inoise = 1.0
 "m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8" = 2.0
 "m.xdut.xcore.x0.msky130_fd_pr__pfet_01v8" = 8.0
 "m.xdut.xbuf.xmsf_p.msky130_fd_pr__nfet_01v8" = 3.0
+"m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8" = 4.0
