@@ -10,34 +10,39 @@ XMsw_nn out_n lo_p x_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 p
 
 * Load the positive side
 * The load stays at L = 0.15 because the pfet threshold rises by 0.15 V or
-* more from L = 0.16 up. Ten fingers of 32 um hold VSG near 0.93 V at ss_cold.
-XMload_p1 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ gm 4.4 mS at 0.3 mA for the ten at tt
-XMload_p2 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p3 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p4 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p5 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p6 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p7 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p8 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p9 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XMload_p10 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ finger of XMload_p1
-XRload_p out_p gate_p VSS sky130_fd_pr__res_high_po w=2.85 l=20.27 $ 2.40 kOhm, parallel ro of 1.76 kOhm gives R_eff near 1 kOhm at tt
+* more from L = 0.16 up. A bleed resistor from VDD carries about 70 % of the
+* switch current, so the load carries the rest at a third of its old gm, and
+* its channel noise, 4kT gamma gm, falls with it. The fingers shrank with the
+* current, so VSG stays near 0.91 V at ss_cold.
+XMload_p1 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 9.6 um keeps the current density, so VSG stays near 0.91 V at ss_cold with 30 % of the current; gm 1.4 mS for the ten at tt
+XMload_p2 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p3 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p4 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p5 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p6 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p7 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p8 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p9 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p10 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XRload_p out_p gate_p VSS sky130_fd_pr__res_high_po w=2.85 l=15.78 $ 1.90 kOhm, with the bleed and the load's ro of about 5.6 kOhm gives R_eff near 1 kOhm at tt
+XRbleed_p VDD out_p VSS sky130_fd_pr__res_high_po w=2.85 l=29.7 $ 3.45 kOhm across the load's VSG sources 0.21 mA at tt, 4kT/R well below the load's noise
 
 * Load the negative side
-XMload_n1 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n2 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n3 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n4 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n5 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n6 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n7 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n8 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n9 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XMload_n10 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMload_p1
-XRload_n out_n gate_n VSS sky130_fd_pr__res_high_po w=2.85 l=20.27 $ matched to XRload_p
+XMload_n1 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n2 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n3 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n4 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n5 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n6 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n7 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n8 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n9 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n10 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XRload_n out_n gate_n VSS sky130_fd_pr__res_high_po w=2.85 l=15.78 $ matched to XRload_p
+XRbleed_n VDD out_n VSS sky130_fd_pr__res_high_po w=2.85 l=29.7 $ matched to XRbleed_p
 
 * Hold the positive load gate
-XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 50 give 91 pF for gm/(2 pi Cex) below 10 MHz at ss_cold
+XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 20 give 36 pF, as the load's gm fell, for a pole near 2 to 3 MHz, below 10 MHz at every corner
 XCex_p2 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p3 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p4 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
@@ -57,36 +62,6 @@ XCex_p17 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p18 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p19 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p20 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p21 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p22 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p23 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p24 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p25 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p26 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p27 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p28 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p29 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p30 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p31 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p32 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p33 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p34 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p35 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p36 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p37 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p38 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p39 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p40 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p41 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p42 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p43 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p44 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p45 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p46 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p47 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p48 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p49 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p50 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 
 * Hold the negative load gate
 XCex_n1 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCex_p1
@@ -109,36 +84,6 @@ XCex_n17 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 XCex_n18 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 XCex_n19 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 XCex_n20 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n21 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n22 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n23 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n24 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n25 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n26 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n27 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n28 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n29 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n30 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n31 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n32 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n33 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n34 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n35 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n36 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n37 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n38 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n39 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n40 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n41 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n42 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n43 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n44 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n45 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n46 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n47 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n48 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n49 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n50 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 
 * Switch the degeneration
 XRdeg_p s_p deg_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.67 $ 165 ohm half of Rd, about 380 ohm with the switch for about 3.4 dB of Gm step and a 6 dB gain step
@@ -192,8 +137,8 @@ XRhold_b shunt_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ matched to XRho
 * LO roll-off, so these stay small, and a second pole behind the followers
 * takes the rest. A larger cap here lowers the IF pole and makes the load's
 * impedance peak above its 44 MHz value.
-XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 0.075 pF, half of a 0.15 pF differential cap
-XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ matches XCpole_a
+XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.10 pF, half of a 0.2 pF differential cap, up from 0.15 pF to give back the LO roll-off that the narrower load's drains took away
+XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches XCpole_a
 
 * Drive the range switches
 XMinv_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size

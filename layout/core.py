@@ -205,7 +205,7 @@ class Core:
             length = Row.span(per_row * fingers)
             # Shift the lower row by one strip so the two rows' output leaders never meet
             shift = index * (Row.REGION + Row.GATE)
-            # Contact the 8 um fingers at both ends, as every finger of 5 um or more
+            # Contact the 2.4 um fingers at both ends too, for a low gate resistance behind Cex
             rows.append(self.finger_row("p", -length / 2 + shift, y_row, finger_width, order,
                                         drains_up=index == 0, top_gate="gate_p", both_ends=True))
             y_row -= finger_width + 5.5
@@ -339,6 +339,22 @@ class Core:
                       max(upper.right, x_gate), upper.center().y + 0.3)
                 self.head_via(lower)
                 self.drop(lower.center().x, lower.center().y, y_out)
+
+        # Place the bleed resistors outside the gate-drain ones, clear of the quad's tracks
+        # The upper head reaches the Cex plate, VDD on third metal from y = -10 up,
+        # and the lower head climbs to its side's output track, which runs out to it.
+        y_plate = -9.5
+        for prefix, x, net, y_out, direction in (("XRbleed_p", x0 - 20.0, "out_p", y_out_p, -1),
+                                                 ("XRbleed_n", x1 + 20.0, "out_n", y_out_n, 1)):
+            for lower, upper in self.resistors(prefix, x, -12.0, direction):
+                self.head_via(upper)
+                self.drop(upper.center().x, upper.center().y, y_plate)
+                self.head_via(lower)
+                x_head = lower.center().x
+                x_end = x0 - 12.0 if direction < 0 else x1 + 12.0
+                c.box("m3", min(x_head - 0.6, x_end), y_out - TRACK / 2,
+                      max(x_head + 0.6, x_end), y_out + TRACK / 2)
+                self.drop(x_head, lower.center().y, y_out)
 
     def pole_caps(self, y_top):
         """The two IF pole caps below the quad, facing opposite ways."""
