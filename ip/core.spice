@@ -42,7 +42,7 @@ XRload_n out_n gate_n VSS sky130_fd_pr__res_high_po w=2.85 l=15.78 $ matched to 
 XRbleed_n VDD out_n VSS sky130_fd_pr__res_high_po w=2.85 l=29.7 $ matched to XRbleed_p
 
 * Hold the positive load gate
-XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 20 give 36 pF, as the load's gm fell, for a pole near 2 to 3 MHz, below 10 MHz at every corner
+XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 10 give 18 pF for the load's lower gm, a pole of 3 to 7 MHz, below 10 MHz at every corner, and less peaking than 20 units
 XCex_p2 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p3 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p4 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
@@ -52,16 +52,6 @@ XCex_p7 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p8 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p9 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 XCex_p10 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p11 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p12 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p13 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p14 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p15 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p16 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p17 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p18 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p19 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
-XCex_p20 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_p1
 
 * Hold the negative load gate
 XCex_n1 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matched to XCex_p1
@@ -74,16 +64,6 @@ XCex_n7 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 XCex_n8 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 XCex_n9 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 XCex_n10 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n11 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n12 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n13 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n14 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n15 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n16 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n17 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n18 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n19 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
-XCex_n20 gate_n VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ unit of XCex_n1
 
 * Switch the degeneration
 XRdeg_p s_p deg_p VSS sky130_fd_pr__res_high_po w=5.73 l=1.67 $ 165 ohm half of Rd, about 380 ohm with the switch for about 3.4 dB of Gm step and a 6 dB gain step
