@@ -50,7 +50,7 @@ XMcs2 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6
 XMcs3 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMcs4 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * The CS load is below the CG load, since the CS carries 3 mA where the CG carries 2 mA.
-XRload_n VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.9 $ about 180 ohm, CS gain equal to CG gain at 3 mA
+XRload_n VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.6 $ about 164 ohm, CS gain equal to CG gain at 3 mA
 
 * Couple to the Gm gates
 XChp_p in_p drain_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 200 MHz high-pass with the Gm gate bias resistor
