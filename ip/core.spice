@@ -117,8 +117,8 @@ XRhold_b shunt_b VSS VSS sky130_fd_pr__res_high_po w=0.35 l=59 $ matched to XRho
 * LO roll-off, so these stay small, and a second pole behind the followers
 * takes the rest. A larger cap here lowers the IF pole and makes the load's
 * impedance peak above its 44 MHz value.
-XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.10 pF, half of a 0.2 pF differential cap, up from 0.15 pF to give back the LO roll-off that the narrower load's drains took away
-XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches XCpole_a
+XCpole_a out_p out_n sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, half of a 0.26 pF differential cap, up from 0.15 pF to give back the LO roll-off that the narrower load's drains took away
+XCpole_b out_n out_p sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches XCpole_a
 
 * Drive the range switches
 XMinv_low_n range_low RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic size
