@@ -421,3 +421,20 @@ CI ran on a clean clone of commit 70704de with an empty HOME on eight cores and 
 | load | 150 s | 3 |
 | model | 420 s | 3 |
 | core_load, DRC, LVS and extraction of signoff/core.toml | 60 s in all | 1 |
+
+## LO second pair
+
+The LO balun now has a second differential pair with resistor loads between the first pair and the source followers. It sharpens the first pair's sine-like drains, and the followers still drive the 1 pF couplings. The second pair takes 1.4 mA and each follower 0.8 mA (four sinks, not five), so the block draws 1.0 mA more at tt. The current bench gives idd_ma 13.02 mA before and 14.00 mA after at tt (schematic LO balun, extracted core).
+
+The second pair's swing is held near 0.5 V a side. Its drains dip about 0.2 V below their static low at each edge, while the pair recharges its tail node, and a deeper low would put the follower sinks in triode at ss_cold. The LO block bench (`signoff sim signoff/ingmix.toml block_lo_balun --corner ss_cold --samples 0`, schematic) gives a follower minimum of 0.164 V against the sink's 0.143 V of Vdsat at ss_cold, where the old follower bottomed at 0.06 V.
+
+Runs of `signoff sim signoff/ingmix.toml noise conversion --corner tt,ss_cold,ff_hot --samples 0` (schematic LO balun, extracted core), before and after:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| both_conduct_fraction | 0.182 to 0.161 | 0.169 to 0.179 | 0.209 to 0.170 |
+| nf_ssb_db | 15.14 to 15.01 | 14.05 to 14.07 | 16.32 to 16.15 |
+| gain_high_db | 15.25 to 15.35 | 17.94 to 18.00 | 12.74 to 12.86 |
+| lo_gate_vpp (V) | 1.08 to 0.88 | 1.08 to 0.89 | 0.97 to 0.79 |
+
+The fraction falls at tt and ff_hot but rises at ss_cold, where the smaller gate swing outweighs the faster crossing. A larger swing (a 430 ohm load) gave a faster crossing but let the follower reach 0.08 V at ss_cold. At tt on 8 mismatch samples the worst LO feedthrough is -42.5 dBc and the worst supply rejection 42.9 dB.
