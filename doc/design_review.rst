@@ -377,3 +377,59 @@ Review of the plan for releases four to seven
        rolled off behind the followers as well.
      - load_stability in operation with the budget; lo_feedthrough on 8
        samples
+
+Review of release four
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The noise estimate counted the core's degeneration resistors and range
+       switch at 44 MHz with the IF side and left them out at 932 and
+       844 MHz, and its front-end terms took the ideal switching gain, about
+       1 dB above the measured one.
+     - medium (noise)
+     - The estimate finds the degeneration by its nets from s_p and s_n in
+       the run's own netlist and counts it with the front end. The front
+       end's signal and image terms are referred by their ratio to the
+       source's noise in the same held run, the image through the reference
+       resistor's transfer. The harmonic, transition and gate-resistance
+       terms stay bounds, and the deck says so.
+     - tests/test_noise.py (known answer, misclassified degeneration, bad
+       netlists); noise at three corners before and after, in the design log
+   * - F2
+     - The noise map that the plan gave release five was wrong in weight:
+       the front end made 55 % of the noise factor above one and the active
+       loads most of the IF side.
+     - high (noise)
+     - Three recorded attempts, each with its map by term and by block at
+       three corners. The CG sink is degenerated, the CS carries 3 mA, a
+       resistor from VDD bleeds the quad's sources and another bleeds most of
+       the switch current into the IF nodes, so the loads run at a third of
+       their gm. noise_figure still misses 15 dB at ff_hot and stays pending
+       with its best figure.
+     - noise at three corners, attempts in the design log; signoff/pending
+   * - F3
+     - The low-range IIP3 at ss_cold moved from -6.15 to -6.37 dBm without a
+       recorded cause.
+     - low
+     - Each move of a margin is recorded with its cause. The balanced CS and
+       CG gains and a stronger IF buffer bring it back above -6.15 dBm. The
+       two-tone bench takes the range as a parameter, and the high range's
+       IIP3 is recorded at three corners.
+     - twotone at three corners; make twotone-high at three corners
+   * - F4
+     - The README described the drawn core's load fingers and output tracks
+       as the plan drew them, not as the GDS has them, and its results mixed
+       three runs.
+     - low (doc)
+     - The README describes the GDS as drawn, and every figure of its results
+       table comes from one named run.
+     - the README's table against the named run

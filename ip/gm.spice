@@ -55,9 +55,22 @@ XRs_n6 s_n VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 * Bleed half the Gm current from VDD
 * A resistor makes about a fifteenth of the noise current of a PMOS source at
 * the same current, and the bleed injects straight into the quad's sources.
-* Its current follows VDD and the resistor corner, 0.24 to 0.39 mA.
-XRbleed_p VDD x_p VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 $ 5 kOhm, 0.3 mA at tt with x near 0.3 V
-XRbleed_n VDD x_n VSS sky130_fd_pr__res_high_po w=2.85 l=42.6 $ matches XRbleed_p
+* Both sides share a feed resistor held by a cap to VSS, so the supply ripple
+* is filtered and the feed's own noise reaches both sides alike.
+XRfeed VDD bleed_feed VSS sky130_fd_pr__res_high_po w=2.85 l=7.52 $ 1 kOhm, 0.6 V at both sides' 0.6 mA
+XCfeed1 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, eleven give 20 pF, a 13 MHz corner
+XCfeed2 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed3 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed4 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed5 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed6 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed7 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed8 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed9 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed10 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfeed11 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRbleed_p bleed_feed x_p VSS sky130_fd_pr__res_high_po w=2.85 l=25.06 $ 3 kOhm, 0.3 mA at tt with x near 0.3 V
+XRbleed_n bleed_feed x_n VSS sky130_fd_pr__res_high_po w=2.85 l=25.06 $ matches XRbleed_p
 
 * Add estimated wire load
 Cw_source_rep source_rep VSS 5f
