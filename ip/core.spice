@@ -10,36 +10,36 @@ XMsw_nn out_n lo_p x_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 p
 
 * Load the positive side
 * The load stays at L = 0.15 because the pfet threshold rises by 0.15 V or
-* more from L = 0.16 up. A bleed resistor from VDD carries about 60 % of the
+* more from L = 0.16 up. A bleed resistor from VDD carries about 70 % of the
 * switch current, so the load carries the rest at a third of its old gm, and
 * its channel noise, 4kT gamma gm, falls with it. The fingers shrank with the
 * current, so VSG stays near 0.91 V at ss_cold.
-XMload_p1 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 12.8 um keeps the current density, so VSG stays near 0.91 V at ss_cold with 40 % of the current; gm near 1.8 mS for the ten at tt, and a third less Vth mismatch than 9.6 um for the supply row
-XMload_p2 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p3 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p4 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p5 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p6 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p7 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p8 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p9 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XMload_p10 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ finger of XMload_p1
-XRload_p out_p gate_p VSS sky130_fd_pr__res_high_po w=2.85 l=15.78 $ 1.90 kOhm, with the bleed and the load's ro of about 5.6 kOhm gives R_eff near 0.9 kOhm at tt
-XRbleed_p VDD out_p VSS sky130_fd_pr__res_high_po w=2.85 l=33.8 $ 4.0 kOhm across the load's VSG sources about 0.18 mA at tt, 4kT/R well below the load's noise
+XMload_p1 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 9.6 um keeps the current density, so VSG stays near 0.91 V at ss_cold with 30 % of the current; gm 1.4 mS for the ten at tt
+XMload_p2 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p3 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p4 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p5 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p6 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p7 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p8 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p9 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XMload_p10 out_p gate_p VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ finger of XMload_p1
+XRload_p out_p gate_p VSS sky130_fd_pr__res_high_po w=2.85 l=15.78 $ 1.90 kOhm, with the bleed and the load's ro of about 5.6 kOhm gives R_eff near 1 kOhm at tt
+XRbleed_p VDD out_p VSS sky130_fd_pr__res_high_po w=2.85 l=29.7 $ 3.45 kOhm across the load's VSG sources 0.21 mA at tt, 4kT/R well below the load's noise
 
 * Load the negative side
-XMload_n1 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n2 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n3 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n4 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n5 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n6 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n7 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n8 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n9 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
-XMload_n10 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=12.8 l=0.15 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ matched to XMload_p1
+XMload_n1 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n2 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n3 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n4 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n5 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n6 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n7 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n8 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n9 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
+XMload_n10 out_n gate_n VDD VDD sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XMload_p1
 XRload_n out_n gate_n VSS sky130_fd_pr__res_high_po w=2.85 l=15.78 $ matched to XRload_p
-XRbleed_n VDD out_n VSS sky130_fd_pr__res_high_po w=2.85 l=33.8 $ matched to XRbleed_p
+XRbleed_n VDD out_n VSS sky130_fd_pr__res_high_po w=2.85 l=29.7 $ matched to XRbleed_p
 
 * Hold the positive load gate
 XCex_p1 gate_p VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.82 pF unit, 10 give 18 pF for the load's lower gm, a pole of 3 to 7 MHz, below 10 MHz at every corner, and less peaking than 20 units

@@ -42,42 +42,21 @@ XMtail8 tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=
 XMtail9 tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMtail10 tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 
-* Square the LO
-* A second pair sharpens the first pair's sine-like drains before the
-* followers. Its swing is held near 0.5 V a side, because the drains dip about
-* 0.2 V further at each edge while the tail node recharges, and a deeper low
-* would put the follower sinks in triode at ss_cold.
-XMsquare_n square_n drain_p square_tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 30 um steers fully on the first pair's swing, 40 um only loads its drains
-XMsquare_p square_p drain_n square_tail VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XMsquare_n
-XRsquare_n VDD square_n VSS sky130_fd_pr__res_high_po w=5.73 l=5.05 $ 355 ohm, 0.5 V swing at 1.4 mA, lower R gives a faster rising edge
-XRsquare_p VDD square_p VSS sky130_fd_pr__res_high_po w=5.73 l=5.05 $ matches XRsquare_n
-
-* Mirror the second tail
-* The rising edge at the second pair's drains is the load's RC, so a larger
-* tail current with a lower R speeds it at the same swing.
-XMsquare_tail1 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-XMsquare_tail2 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-XMsquare_tail3 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-XMsquare_tail4 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-XMsquare_tail5 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-XMsquare_tail6 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-XMsquare_tail7 square_tail mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
-
-* Follow the second pair
-XMfollow_n VDD square_n follow_n VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ 64 um for a low VGS, which keeps the sinks out of triode at ss_cold
-XMfollow_p VDD square_p follow_p VSS sky130_fd_pr__nfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ matches XMfollow_n
+* Follow the drains
+XMfollow_n VDD drain_n follow_n VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide for a low VGS
+XMfollow_p VDD drain_p follow_p VSS sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide for a low VGS
 
 * Sink the followers
-* Four sinks a side, not five, since each sink adds as much drain load as
-* current, and the lower current lowers the followers' VGS.
 XMsink_n1 follow_n mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_n2 follow_n mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_n3 follow_n mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_n4 follow_n mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
+XMsink_n5 follow_n mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_p1 follow_p mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_p2 follow_p mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_p3 follow_p mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 XMsink_p4 follow_p mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
+XMsink_p5 follow_p mirror VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 0.2 mA, twice the diode
 
 * Couple to the switch gates
 XCout_n follow_n lo_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against about 70 fF of gate load
@@ -94,7 +73,4 @@ Cw_drain_n drain_n VSS 15f
 Cw_drain_p drain_p VSS 15f
 Cw_follow_n follow_n VSS 15f
 Cw_follow_p follow_p VSS 15f
-Cw_square_tail square_tail VSS 20f
-Cw_square_n square_n VSS 15f
-Cw_square_p square_p VSS 15f
 .ends lo_balun

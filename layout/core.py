@@ -205,7 +205,7 @@ class Core:
             length = Row.span(per_row * fingers)
             # Shift the lower row by one strip so the two rows' output leaders never meet
             shift = index * (Row.REGION + Row.GATE)
-            # Contact the 3.2 um fingers at both ends too, for a low gate resistance behind Cex
+            # Contact the 2.4 um fingers at both ends too, for a low gate resistance behind Cex
             rows.append(self.finger_row("p", -length / 2 + shift, y_row, finger_width, order,
                                         drains_up=index == 0, top_gate="gate_p", both_ends=True))
             y_row -= finger_width + 5.5

@@ -45,12 +45,6 @@ let margin_xlo_xmref_a_mv = 1000*(@m.xdut.xlo.xmref_a.msky130_fd_pr__nfet_01v8[v
 echo "margin_xlo_xmref_a_mv = $&margin_xlo_xmref_a_mv"
 let margin_xlo_xmtail1_mv = 1000*(@m.xdut.xlo.xmtail1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmtail1.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_xlo_xmtail1_mv = $&margin_xlo_xmtail1_mv"
-let margin_xlo_xmsquare_p_mv = 1000*(@m.xdut.xlo.xmsquare_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmsquare_p.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_xlo_xmsquare_p_mv = $&margin_xlo_xmsquare_p_mv"
-let margin_xlo_xmsquare_n_mv = 1000*(@m.xdut.xlo.xmsquare_n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmsquare_n.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_xlo_xmsquare_n_mv = $&margin_xlo_xmsquare_n_mv"
-let margin_xlo_xmsquare_tail1_mv = 1000*(@m.xdut.xlo.xmsquare_tail1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmsquare_tail1.msky130_fd_pr__nfet_01v8[vdsat])
-echo "margin_xlo_xmsquare_tail1_mv = $&margin_xlo_xmsquare_tail1_mv"
 let margin_xlo_xmfollow_p_mv = 1000*(@m.xdut.xlo.xmfollow_p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmfollow_p.msky130_fd_pr__nfet_01v8[vdsat])
 echo "margin_xlo_xmfollow_p_mv = $&margin_xlo_xmfollow_p_mv"
 let margin_xlo_xmsink_p1_mv = 1000*(@m.xdut.xlo.xmsink_p1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlo.xmsink_p1.msky130_fd_pr__nfet_01v8[vdsat])

@@ -23,14 +23,12 @@ Cwire_n lo_n 0 20f
 
 .control
 set num_threads=1
-save vdd lo_p lo_n lo_in vdd#branch xbalun.drain_p xbalun.drain_n xbalun.square_p xbalun.square_n xbalun.square_tail xbalun.follow_p xbalun.follow_n xbalun.tail ib xbalun.mirror
+save vdd lo_p lo_n lo_in vdd#branch xbalun.drain_p xbalun.drain_n xbalun.follow_p xbalun.follow_n xbalun.tail ib xbalun.mirror
 
 * Check the operating point
 op
 let drop_p = v(vdd) - v(xbalun.drain_p)
 let drop_n = v(vdd) - v(xbalun.drain_n)
-let square_drop = v(vdd) - v(xbalun.square_p)
-let square_tail_dc = v(xbalun.square_tail)
 let follow_dc = v(xbalun.follow_p)
 let tail_dc = v(xbalun.tail)
 let ib_dc = v(ib)
@@ -39,19 +37,12 @@ let lo_gate_dc_op = v(lo_p)
 let idd_op_ma = -i(vdd)*1000
 echo "pair_drop_p_v = $&drop_p"
 echo "pair_drop_n_v = $&drop_n"
-echo "square_drop_p_v = $&square_drop"
-echo "square_tail_dc_v = $&square_tail_dc"
 echo "follower_dc_v = $&follow_dc"
 echo "tail_dc_v = $&tail_dc"
 echo "ib_pin_v = $&ib_dc"
 echo "mirror_v = $&mirror_dc"
 echo "lo_gate_dc_op_v = $&lo_gate_dc_op"
 echo "idd_op_ma = $&idd_op_ma"
-
-* Print the sink's Vdsat
-* The follower output must stay above it at the bottom of each swing.
-let sink_vdsat = @m.xbalun.xmsink_p1.msky130_fd_pr__nfet_01v8[vdsat]
-echo "sink_vdsat_v = $&sink_vdsat"
 
 * Measure the match at 888 MHz
 ac lin 1 888meg 888meg
@@ -74,8 +65,6 @@ let lo_n_max = vecmax(v(lo_n))
 let lo_n_min = vecmin(v(lo_n))
 meas tran idd_avg avg vdd#branch from=30n to=39.009009n
 meas tran follow_avg avg v(xbalun.follow_p) from=30n to=39.009009n
-let square_max = vecmax(v(xbalun.square_p))
-let square_min = vecmin(v(xbalun.square_p))
 let follow_max = vecmax(v(xbalun.follow_p))
 let follow_min = vecmin(v(xbalun.follow_p))
 let lo_gate_vpp = diff_max - diff_min
@@ -90,8 +79,6 @@ echo "lo_n_dc = $&lo_n_dc"
 echo "lo_p_vpp = $&lo_p_vpp"
 echo "lo_n_vpp = $&lo_n_vpp"
 echo "idd_lo_ma = $&idd_lo_ma"
-echo "square_max_v = $&square_max"
-echo "square_min_v = $&square_min"
 echo "follower_avg_v = $&follow_avg"
 echo "follower_max_v = $&follow_max"
 echo "follower_min_v = $&follow_min"
@@ -117,34 +104,5 @@ let duty_start = t_up + 0.1n
 meas tran t_down when vdiff=0 fall=1 from=$&duty_start
 let lo_duty_pct = (t_down - t_up)*888e6*100
 echo "lo_duty_pct = $&lo_duty_pct"
-
-* Take the slew at the crossings
-let dvdiff = deriv(vdiff)
-meas tran slew_up find dvdiff at=$&t_up
-meas tran slew_down find dvdiff at=$&t_down
-let lo_cross_slew_rise_v_per_ns = slew_up*1e-9
-let lo_cross_slew_fall_v_per_ns = -slew_down*1e-9
-echo "lo_cross_slew_rise_v_per_ns = $&lo_cross_slew_rise_v_per_ns"
-echo "lo_cross_slew_fall_v_per_ns = $&lo_cross_slew_fall_v_per_ns"
-
-* Take the slew at each stage's crossing
-let pair_diff = v(xbalun.drain_n) - v(xbalun.drain_p)
-let dpair = deriv(pair_diff)
-meas tran t_pair when pair_diff=0 rise=1 from=35n
-meas tran slew_pair find dpair at=$&t_pair
-let pair_cross_slew_v_per_ns = slew_pair*1e-9
-echo "pair_cross_slew_v_per_ns = $&pair_cross_slew_v_per_ns"
-let square_diff = v(xbalun.square_p) - v(xbalun.square_n)
-let dsquare = deriv(square_diff)
-meas tran t_square when square_diff=0 rise=1 from=35n
-meas tran slew_square find dsquare at=$&t_square
-let square_cross_slew_v_per_ns = slew_square*1e-9
-echo "square_cross_slew_v_per_ns = $&square_cross_slew_v_per_ns"
-let follow_diff = v(xbalun.follow_p) - v(xbalun.follow_n)
-let dfollow = deriv(follow_diff)
-meas tran t_follow when follow_diff=0 rise=1 from=35n
-meas tran slew_follow find dfollow at=$&t_follow
-let follow_cross_slew_v_per_ns = slew_follow*1e-9
-echo "follow_cross_slew_v_per_ns = $&follow_cross_slew_v_per_ns"
 .endc
 .end
