@@ -15,31 +15,27 @@ IREF ----->| bias: mirror bank and switch-gate replica |--> every block
 
 ## Results
 
-Release four's load, noise, model and compression figures come from the runs named in the last column and recorded in doc/design_log.md. The other rows are release three's and are rerun by every CI run.
+Every figure below comes from one run, the CI run (`bash .ci/run`, which runs `make test`) of commit e703509 on a clean clone. The core's figures come from its extracted layout and the other blocks' from their schematics, because only the core is drawn. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
 
-The core's figures come from its extracted layout and the other blocks' from their schematics, because only the core is drawn. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
-
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, high range | 14.8 dB | 17.4 dB | 12.2 dB | at least 9 dB | conversion |
-| Conversion gain, low range | 9.2 dB | 11.7 dB | 6.8 dB | | conversion |
-| Gain step | 5.6 dB | 5.7 dB | 5.4 dB | 4.5 to 7.5 dB | conversion |
-| IIP3, low range | -4.8 dBm | -6.2 dBm | -3.8 dBm | at least -8 dBm | twotone |
-| Supply rejection, worst of 16 samples | 45.0 dB | | | at least 30 dB | supply |
-| S11, high range | -15.6 dB | -15.4 dB | -15.7 dB | at most -8 dB | match |
-| S11, low range | -15.6 dB | -15.5 dB | -15.8 dB | at most -8 dB | match |
-| Supply current | 11.4 mA | | | at most 20 mA | current |
-| Load impedance peaking, in operation | 0.35 dB | 0.54 dB | 0.32 dB | at most 1 dB | load (commit 25b6c74) |
-| SSB noise figure, upper-bound estimate | 17.1 dB | 16.2 dB | 18.3 dB | at most 15 dB (stretch) | noise (commit 4a93353) |
-| LO feedthrough, worst of 8 samples | -40.7 dBc | | | at most -40 dBc (stretch) | conversion |
-| Model against transistors, worse range | 0.08 dB | 0.22 dB | 0.09 dB | at most 0.5 dB | model (commit 25b6c74) |
-| Model IIP3 against transistors, worse range | 0.21 dB | 0.22 dB | 0.21 dB | at most 1 dB (own row) | model (commit 25b6c74) |
-| Input 1 dB compression, high range | -16.5 dBm | -18.5 dBm | -15.2 dBm | | make compression (commit a73d747) |
-| Input 1 dB compression, low range | -14.0 dBm | -15.6 dBm | -13.0 dBm | | make compression (commit a73d747) |
+| Conversion gain, high range | 15.0 dB | 17.7 dB | 12.5 dB | at least 9 dB | conversion |
+| Conversion gain, low range | 9.2 dB | 11.8 dB | 6.8 dB |  | conversion |
+| Gain step | 5.86 dB | 5.98 dB | 5.69 dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | -4.47 dBm | -5.68 dBm | -3.74 dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | 39.7 dB (tt sample 12) |  |  | at least 30 dB | supply |
+| S11, high range | -15.1 dB | -15.2 dB | -15.1 dB | at most -8 dB | match |
+| S11, low range | -15.1 dB | -15.3 dB | -15.1 dB | at most -8 dB | match |
+| Supply current | 13.0 mA |  |  | at most 20 mA | current |
+| Load impedance peaking, in operation | 0.21 dB | 0.35 dB | 0.15 dB | at most 1 dB | load |
+| SSB noise figure, upper-bound estimate | 15.23 dB | 14.12 dB | 16.43 dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | -39.3 dBc (tt sample 7) |  |  | at most -40 dBc (stretch) | conversion |
+| Model against transistors, gain, worse range | 0.06 dB | 0.18 dB | 0.09 dB | at most 0.5 dB | model |
+| Model IIP3 against transistors, worse range | 0.28 dB | 0.32 dB | 0.21 dB | at most 1 dB (own row) | model |
 
-The figures come from `signoff run signoff/ingmix.toml --release` on commit 3773f07, on a clean clone, whose last line is `SIGNOFF PASS ingmix: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. Every binding row is met at every corner, and both planted circuit faults are caught. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench of that run simulated the core's extraction. The model row compares the real-number model, characterised at each corner by the model bench, with that bench's own whole-chain transient. The noise figure is an estimate from two .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot.
+In that run, signoff/ingmix.toml ends in `SIGNOFF OPEN ingmix (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and signoff/core.toml in `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. Every binding row is met at every corner. The LO feedthrough misses its stretch limit on 2 of 8 samples. The one open item is the planted fault sink_replica_width, which the degenerated CG sink of release five no longer lets reach S11, and which signoff/pending lists. quad_cross and cg_load_length are caught. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench simulated the core's extraction. The noise figure is an upper-bound estimate from .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot, as signoff/pending says.
 
-The same commit's `signoff run signoff/core.toml --release` ends in `SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals`. The drawn core has no DRC error in either deck, matches its schematic in LVS, and its own load peaking on the core alone is 0.49 dB at tt, 0.69 dB at ss_cold and 0.33 dB at ff_hot, against 1 dB. The design log compares the extracted core with its schematic, and doc/datasheet.md gives the curves.
+The high range's IIP3, the input 1 dB compression points and the supply current at ff_hot are not CI figures. doc/datasheet.md and doc/design_log.md give them with the runs that made them.
 
 ## Real-number model
 
@@ -78,7 +74,7 @@ The project needs ngspice, Magic and Netgen, Icarus Verilog, the sky130A kit und
 
 ## Drawn core
 
-layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 158,710 um2 (0.16 mm2), most of it MIM: the two sides' 100 Cex units share one common-centroid array on top, and each side's 16 Csh units sit beside the devices. The quad is cross-coupled in two rows, the load fingers of the two sides alternate, and out_p and out_n mirror about the centre line. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
+layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 70,855 um2 (0.07 mm2), most of it MIM. The two sides' 10 Cex units a side share one array of two rows on top, each column holding one unit of each side in a pattern that mirrors about the centre line, so both sides share one centroid. Each side's 16 Csh units sit in an array of their own beside the devices. The quad is cross-coupled in two rows. Each load instance is drawn as four fingers of 2.4 um, and the two sides' instances alternate four fingers at a time along two rows, one row the mirror of the other. The out_p and out_n tracks run one above the other, so only their trunks mirror. The bleed resistors stand outside the load resistors, one on each side. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
 
 ![Drawn core](doc/core_layout.png)
 

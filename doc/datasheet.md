@@ -2,14 +2,14 @@
 
 Ingmix is a double-balanced Gilbert-cell down-conversion mixer for a digital TV tuner on SKY130 (sky130A). It converts the tuner's 932 MHz first IF to a 44 MHz second IF with an 888 MHz LO, from one 1.8 V supply, and offers two gain ranges about 6 dB apart, selected by the RANGE pin.
 
-A common-gate and common-source balun turns the single-ended RF input into a differential drive and sets the 50 ohm match. A degenerated transconductor feeds the switching quad, and bleed sources from VDD carry half of its current so that the switches and loads run at 0.3 mA a side. Each output has a PMOS active load whose gate is tied to its drain through a resistor R and held to VDD by a MIM capacitor Cex. At DC the load is a diode and holds the output common mode without a loop, and at the IF it is R in parallel with the device's output resistance, which sets the gain. The low range switches in more degeneration and a shunt resistor across the outputs. Two source followers drive the IF pins, and an LO balun squares the LO for the switch gates.
+A common-gate and common-source balun turns the single-ended RF input into a differential drive and sets the 50 ohm match. A degenerated transconductor feeds the switching quad, and bleed resistors from VDD carry half of its current so that the switches run at 0.3 mA a side. Each output has a PMOS active load whose gate is tied to its drain through a resistor R and held to VDD by a MIM capacitor Cex, and a resistor from VDD beside it carries about 70 % of the switch current, so the load runs at a lower gm and makes less noise. At DC the load is a diode and holds the output common mode without a loop, and at the IF it is R in parallel with the bleed resistor and the device's output resistance, which sets the gain. The low range switches in more degeneration and a shunt resistor across the outputs. Two source followers drive the IF pins, and an LO balun squares the LO for the switch gates.
 
 ## Pins
 
 | Pin | Direction | Level | Note |
 |---|---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
-| RF_IN | input | -30 dBm nominal at 932 MHz | 50 ohm match by the common-gate device. The pin sits near 0.37 V, so AC couple the source |
+| RF_IN | input | -30 dBm nominal at 932 MHz | 50 ohm match by the common-gate device. The pin sits near 0.5 V, so AC couple the source |
 | LO_IN | input | 0 dBm from 50 ohm at 888 MHz | terminated on chip in 50 ohm and AC coupled |
 | IF_P, IF_N | output | 44 MHz, common mode near 0.32 V at tt | drives 750 ohm differential with 1 pF to VSS on each side |
 | RANGE | input | 1.8 V CMOS | 1 selects the high range, 0 the low range |
@@ -22,7 +22,7 @@ A common-gate and common-source balun turns the single-ended RF input into a dif
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Process | SKY130 tt, ss with resistors and capacitors high, ff with both low |
-| RF input | 932 MHz. Input 1 dB compression in the high range at -16.5 dBm (tt), -18.5 dBm (ss_cold) and -15.2 dBm (ff_hot), and in the low range at -14.0, -15.6 and -13.0 dBm, from make compression on commit a73d747 |
+| RF input | 932 MHz. Input 1 dB compression in the high range at -16.5 dBm (tt), -18.5 dBm (ss_cold) and -15.2 dBm (ff_hot), and in the low range at -14.0, -15.6 and -13.0 dBm, from make compression on commit a73d747, release four's design, not rerun on release five's |
 | LO input | 888 MHz, 0 dBm available from 50 ohm |
 | IF load | 750 ohm differential, 1 pF to VSS on each pin |
 
@@ -30,36 +30,29 @@ The three sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_
 
 ## Performance
 
-Every figure below comes from `signoff run signoff/ingmix.toml --release` on commit 3773f07, on a clean clone, whose verdict is SIGNOFF PASS. Each bench of that run simulates the core's extraction with the other five blocks as schematics, at tt, ss_cold and ff_hot, and the supply and LO feedthrough rows also on fixed-seed mismatch samples at tt. signoff labels every row "met on the schematic" because five blocks have no layout.
+Every figure of this table comes from the CI run of commit e703509 on a clean clone (`bash .ci/run`). Each bench of that run simulates the core's extraction with the other five blocks as schematics, at tt, ss_cold and ff_hot, and the supply and LO feedthrough rows also on fixed-seed mismatch samples at tt.
 
-| Row | Limit | Worst | Where | Netlist |
-|---|---|---|---|---|
-| Conversion gain, high range | at least 9 dB | 12.2 dB | ff_hot | extracted core |
-| Conversion gain, high range, typical | at least 9 dB | 14.8 dB | tt | extracted core |
-| Gain step between ranges | 4.5 to 7.5 dB | 5.41 dB | ff_hot | extracted core |
-| IIP3, low range, to available source power | at least -8 dBm | -6.1 dBm | ss_cold | extracted core |
-| Supply rejection, 20 mV at 40 MHz, worse range | at least 30 dB | 45.0 dB | tt, sample 12 of 16 | extracted core |
-| S11 at 932 MHz, high range, 0.3 pF pad | at most -8 dB | -15.4 dB | ss_cold | extracted core |
-| S11 at 932 MHz, low range, 0.3 pF pad | at most -8 dB | -15.5 dB | ss_cold | extracted core |
-| Supply current, LO running | at most 20 mA | 11.4 mA | tt | extracted core |
-| Active-load impedance peaking | at most 1 dB | 0.77 dB | ss_cold | extracted core |
-| Model against transistors, conversion gain, worse range | at most 0.5 dB | 0.18 dB | ss_cold | model against the extracted core |
-| SSB noise figure, high range, an estimate (stretch) | at most 15 dB | 16.5 dB, missed | ff_hot | extracted core, estimate from .noise |
-| LO feedthrough (stretch) | at most -40 dBc | -40.7 dBc | tt, sample 8 of 8 | extracted core |
+| Figure | tt | ss_cold | ff_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Conversion gain, high range | 15.0 dB | 17.7 dB | 12.5 dB | at least 9 dB | conversion |
+| Conversion gain, low range | 9.2 dB | 11.8 dB | 6.8 dB |  | conversion |
+| Gain step | 5.86 dB | 5.98 dB | 5.69 dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | -4.47 dBm | -5.68 dBm | -3.74 dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | 39.7 dB (tt sample 12) |  |  | at least 30 dB | supply |
+| S11, high range | -15.1 dB | -15.2 dB | -15.1 dB | at most -8 dB | match |
+| S11, low range | -15.1 dB | -15.3 dB | -15.1 dB | at most -8 dB | match |
+| Supply current | 13.0 mA |  |  | at most 20 mA | current |
+| Load impedance peaking, in operation | 0.21 dB | 0.35 dB | 0.15 dB | at most 1 dB | load |
+| SSB noise figure, upper-bound estimate | 15.23 dB | 14.12 dB | 16.43 dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | -39.3 dBc (tt sample 7) |  |  | at most -40 dBc (stretch) | conversion |
+| Model against transistors, gain, worse range | 0.06 dB | 0.18 dB | 0.09 dB | at most 0.5 dB | model |
+| Model IIP3 against transistors, worse range | 0.28 dB | 0.32 dB | 0.21 dB | at most 1 dB (own row) | model |
 
-The gains at each corner, from the same run, are:
-
-| Corner | High range | Low range | Step |
-|---|---|---|---|
-| tt | 14.8 dB | 9.2 dB | 5.64 dB |
-| ss_cold | 17.4 dB | 11.7 dB | 5.71 dB |
-| ff_hot | 12.2 dB | 6.8 dB | 5.41 dB |
-
-The noise figure is an estimate from two .noise runs with the quad held switched, because ngspice has no periodic noise analysis. It is 14.5 dB at ss_cold, 15.4 dB at tt and 16.5 dB at ff_hot, so it misses the 15 dB stretch limit at tt and ff_hot. The same release run of signoff/core.toml gives SIGNOFF PASS: the drawn core has no DRC error, matches its schematic in LVS, and its load peaks by at most 0.69 dB on the core alone.
+The noise figure is an upper-bound estimate from .noise runs with the quad held switched, because ngspice has no periodic noise analysis, and it misses the 15 dB stretch limit at tt and ff_hot. The high range's IIP3 is -6.92, -8.51 and -6.07 dBm at tt, ss_cold and ff_hot, from `make twotone-high` at each corner on the same design (extracted core). The input 1 dB compression points under Operating conditions are release four's and were not rerun on this design.
 
 ## Area and current
 
-The drawn core (the quad, the active loads with their R and Cex, the range switches and their inverters) is 158,930 um2, most of it the 100 Cex units. The other five blocks are not drawn yet, so the area of the whole IP is not known. The IP draws 11.4 mA from VDD at tt with the LO running.
+The drawn core (the quad, the active loads with their R, bleed resistors and Cex, the range switches and their inverters) is 70,855 um2, most of it the 20 Cex and 32 Csh units. The other five blocks are not drawn yet, so the area of the whole IP is not known. The IP draws 13.0 mA from VDD at tt with the LO running, and 13.8 mA at ff_hot (`signoff sim signoff/ingmix.toml current --corner ff_hot --samples 0` on commit f77f6f1, whose current the feed of release five does not change).
 
 ## Curves
 

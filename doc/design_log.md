@@ -422,9 +422,112 @@ CI ran on a clean clone of commit 70704de with an empty HOME on eight cores and 
 | model | 420 s | 3 |
 | core_load, DRC, LVS and extraction of signoff/core.toml | 60 s in all | 1 |
 
-## LO second pair
 
-The LO balun now has a second differential pair with resistor loads between the first pair and the source followers. It sharpens the first pair's sine-like drains, and the followers still drive the 1 pF couplings. The second pair takes 1.4 mA and each follower 0.8 mA (four sinks, not five), so the block draws 1.0 mA more at tt. The current bench gives idd_ma 13.02 mA before and 14.00 mA after at tt (schematic LO balun, extracted core).
+## Release five, the front end rebuilt for noise
+
+Release five cuts the noise at fixed conversion gain and mends the estimate's attribution (review case F1). Its figures come from the core's extraction and the other blocks' schematics, unless a paragraph names another run. Each noise table gives the terms of the upper-bound estimate as shares of the noise factor above one, so the factor is one plus the terms, and then the same factor by block.
+
+### Attribution and referral of the estimate
+
+measure/noise.py now reads the core netlist of each run (the schematic or the extraction, whose names differ) and finds the core's degeneration as every instance that conducts between nets reached from s_p and s_n without passing a supply. It counts Rd and its range switch with the front end at 932, 844 MHz and the LO harmonics, and leaves their 44 MHz noise out of the IF side, as the double-balanced quad moves it away from the IF. The quad's switches are found by their nets at x_p and x_n, so the range switches no longer count in the transition term. The front end's signal term is now its ratio to the source's noise in the same held run at 932 MHz, and its image term the same ratio at 844 MHz, moved to 932 MHz by the reference resistor's transfer. These terms are exact for the held quad. The folded harmonics (ideal switching gain), the transitions and the gate resistance stay bounds. tests/test_noise.py checks a known answer with degeneration entries in every run, and a netlist in which the degeneration is cut off its nets fails that answer.
+
+The same noise tables of the release four design, read by both estimates (`signoff sim signoff/ingmix.toml noise --corner tt,ss_cold,ff_hot --samples 0` on commit 66e9fb7, extracted core):
+
+| Term | tt, old | tt, new | ss_cold, old | ss_cold, new | ff_hot, old | ff_hot, new |
+|---|---|---|---|---|---|---|
+| Front end, signal band | 13.70 | 11.11 | 11.37 | 9.12 | 17.24 | 14.09 |
+| Front end and source, image band | 15.58 | 12.60 | 13.24 | 10.57 | 19.13 | 15.60 |
+| Folded from 3 LO and above | 2.29 | 2.34 | 1.85 | 1.89 | 3.10 | 3.17 |
+| IF side | 15.05 | 12.02 | 11.51 | 9.12 | 20.65 | 16.82 |
+| Switches and LO chain while both conduct | 3.73 | 3.73 | 2.96 | 2.96 | 5.57 | 5.57 |
+| Quad gate resistance | 1.45 | 1.45 | 1.13 | 1.13 | 2.14 | 2.14 |
+| Noise figure, estimate | 17.23 dB | 16.46 dB | 16.34 dB | 15.54 dB | 18.38 dB | 17.66 dB |
+
+The IF side loses the degeneration's 44 MHz noise (3.0 at tt), the front end gains its RF noise (1.1 at tt), and the ratio referral takes about 1 dB of gain off the front end's terms.
+
+### Attempt 1: more balun gain, less Gm
+
+The balun's loads went up 1.5 times (200 to 300 ohm and 235 to 352 ohm) and the Gm's Rs and Rd with them (Rs 200 to 300 ohm, Rd about 380 to 720 ohm), so the RF current at the quad stays near its old value. The run is `signoff sim signoff/ingmix.toml noise conversion twotone --corner tt,ss_cold,ff_hot --samples 0 --schematic` on a copy of commit 66e9fb7 with those sizes, against the same command on the unchanged commit.
+
+| Term | base tt | base ss_cold | base ff_hot | attempt 1 tt | attempt 1 ss_cold | attempt 1 ff_hot |
+|---|---|---|---|---|---|---|
+| Noise figure, estimate (dB) | 16.45 | 15.54 | 17.64 | 16.48 | 15.79 | 17.43 |
+| Conversion gain, high range (dB) | 15.40 | 18.26 | 12.51 | 14.78 | 17.36 | 12.16 |
+| Front end, signal band | 11.11 | 9.12 | 14.07 | 10.28 | 8.79 | 12.35 |
+| Front end, image band | 11.52 | 9.50 | 14.51 | 10.65 | 9.15 | 12.71 |
+| Source, image band | 1.05 | 1.06 | 1.04 | 1.06 | 1.07 | 1.05 |
+| Folded from 3 LO and above (bound) | 2.50 | 2.04 | 3.39 | 2.61 | 2.26 | 3.33 |
+| IF side | 11.96 | 9.20 | 16.65 | 13.33 | 10.99 | 17.19 |
+| Switches and LO chain while both conduct (bound) | 3.57 | 2.80 | 5.36 | 3.94 | 3.31 | 5.51 |
+| Quad gate resistance (bound) | 1.45 | 1.14 | 2.11 | 1.61 | 1.36 | 2.17 |
+| by block: RF balun | 9.69 | 9.23 | 10.27 | 9.13 | 8.71 | 9.67 |
+| by block: Gm | 11.86 | 8.52 | 16.99 | 10.81 | 8.41 | 14.20 |
+| by block: core degeneration | 1.07 | 0.87 | 1.33 | 0.98 | 0.81 | 1.20 |
+| by block: core loads, R, switches | 10.68 | 8.42 | 14.43 | 11.90 | 10.06 | 14.90 |
+| by block: IF buffer | 1.28 | 0.78 | 2.21 | 1.43 | 0.93 | 2.28 |
+
+The balun's gain at 932 MHz rose only 2 dB of the 3.5 dB intended, because its drains' pole with the Gm's gate load sits near the RF. The conversion gain fell 0.6 dB, the noise figure moved by -0.2 to +0.25 dB, and the low-range IIP3 fell from -6.33 to -7.88 dBm at ss_cold on the schematic. A two-tone probe of the balun's differential output (in_p against in_n, the same deck with those nodes saved) read the balun's own IIP3 at ss_cold at +4.6 dBm before and -0.4 dBm after, so the balun's output, not the Gm, set the new IIP3. The attempt was dropped.
+
+### Attempt 2: quieter devices at the same levels
+
+Attempt 2 left every signal level as it was. The CS carried 3 mA in six units with its load at 137 ohm, the CG sink stood on 200 ohm a unit with RF_IN raised to 0.5 V, each PMOS bleed unit stood on 2 kOhm, and the IF buffer took twelve sinks. The run is `signoff sim signoff/ingmix.toml noise conversion match --corner tt,ss_cold,ff_hot --samples 0` on a copy of commit 66e9fb7 with those changes, against that commit.
+
+| Term | release four tt | release four ss_cold | release four ff_hot | attempt 2 tt | attempt 2 ss_cold | attempt 2 ff_hot |
+|---|---|---|---|---|---|---|
+| Noise figure, estimate (dB) | 16.46 | 15.54 | 17.66 | 16.08 | 15.01 | 17.46 |
+| Conversion gain, high range (dB) | 15.11 | 17.88 | 12.29 | 15.12 | 17.86 | 12.24 |
+| Front end, signal band | 11.11 | 9.12 | 14.09 | 9.41 | 7.21 | 12.65 |
+| Front end, image band | 11.55 | 9.51 | 14.56 | 9.53 | 7.29 | 12.79 |
+| Source, image band | 1.05 | 1.06 | 1.04 | 1.05 | 1.05 | 1.03 |
+| Folded from 3 LO and above (bound) | 2.34 | 1.89 | 3.17 | 2.61 | 2.10 | 3.60 |
+| IF side | 12.02 | 9.12 | 16.82 | 11.84 | 8.99 | 16.87 |
+| Switches and LO chain while both conduct (bound) | 3.73 | 2.96 | 5.57 | 3.70 | 2.95 | 5.62 |
+| Quad gate resistance (bound) | 1.45 | 1.13 | 2.14 | 1.44 | 1.13 | 2.16 |
+| by block: RF balun | 9.68 | 9.22 | 10.27 | 5.28 | 4.79 | 5.80 |
+| by block: Gm | 11.91 | 8.55 | 17.05 | 12.59 | 8.85 | 18.30 |
+| by block: core degeneration | 1.07 | 0.87 | 1.33 | 1.06 | 0.85 | 1.34 |
+| by block: core loads, R, switches | 10.64 | 8.27 | 14.48 | 10.51 | 8.18 | 14.57 |
+| by block: IF buffer | 1.38 | 0.85 | 2.33 | 1.33 | 0.81 | 2.30 |
+
+The balun's share fell from 9.7 to 5.3 at tt, with the sink degenerated and the CS at 3 mA. The bleed got worse (from 2.9 to 4.0 at tt, its resistors included), because each unit's gate-source capacitance bypasses its 2 kOhm source resistor at 932 MHz. With six CS units the nominal LO feedthrough at tt rose from -56.8 to -47.0 dBc. A split of the change (one run with the old CS, one with the old sink) traced it to the CS side's smaller load and larger devices, which leave the two balun drains unequal at twice the LO. The low-range IIP3 at ss_cold was -6.29 dBm.
+
+### Attempt 3: resistor bleeds and a quieter load
+
+Attempt 3 kept the balun's levels and replaced the noisiest sources:
+- each PMOS bleed at x_p and x_n became a res_high_po from VDD, whose noise current is about a fifteenth of the PMOS's at the same current;
+- the CS carries 3 mA in four units, with its load at 164 ohm so that the CS gain equals the CG gain (180 ohm left the CS half 9 % high and cost 0.25 dB of IIP3 at ss_cold);
+- the CG sink stays degenerated and the IF buffer takes fourteen sinks, whose larger current took 0.3 dB of the buffer's share of the IM3 at ss_cold;
+- the core bleeds most of the switch current into out_p and out_n through resistors from VDD, so each load carries its share at a third of its old gm, with Cex cut to 10 units a side for the load's lower gm.
+
+The run is `signoff sim signoff/ingmix.toml noise conversion twotone match current load --corner tt,ss_cold,ff_hot --samples 0` on commit f77f6f1 (branch combo, merged as 9eaeff9).
+
+| Term | attempt 3 tt | attempt 3 ss_cold | attempt 3 ff_hot |
+|---|---|---|---|
+| Noise figure, estimate (dB) | 15.14 | 14.06 | 16.32 |
+| Conversion gain, high range (dB) | 15.19 | 17.85 | 12.70 |
+| Front end, signal band | 8.04 | 6.14 | 10.81 |
+| Front end, image band | 8.17 | 6.24 | 11.02 |
+| Source, image band | 1.03 | 1.04 | 1.03 |
+| Folded from 3 LO and above (bound) | 2.59 | 2.11 | 3.21 |
+| IF side | 6.68 | 4.41 | 9.70 |
+| Switches and LO chain while both conduct (bound) | 3.47 | 3.07 | 4.07 |
+| Quad gate resistance (bound) | 1.67 | 1.44 | 1.98 |
+| by block: RF balun | 5.92 | 5.39 | 6.50 |
+| by block: Gm | 9.19 | 6.11 | 13.94 |
+| by block: core degeneration | 1.10 | 0.88 | 1.39 |
+| by block: core loads, R, switches | 5.37 | 3.60 | 7.60 |
+| by block: IF buffer | 1.31 | 0.81 | 2.10 |
+
+At tt on 8 mismatch samples this design gave -42.6 dBc of LO feedthrough on its worst sample, but 37.4 dB of supply rejection on its worst of 16. Runs of the supply bench on the schematic, each with one block put back to release four, gave 41.4 dB with every block new, 48.9 dB with the old core and 44.7 dB with the old balun, and no change with the old buffer or with either bleed fed from a clean source. The narrower loads' mismatch turns the ripple's common mode differential. The bleeds at x_p and x_n now share a 1 kOhm feed held by 20 pF to VSS, which gave 39.7 dB on the worst of 16 (`signoff sim signoff/ingmix.toml supply --corner tt` on a copy of 9eaeff9 with the feed). Loads that carry 40 % of the switch current in 12.8 um fingers raised it to 42.2 dB, and a 40 pF feed with the narrower loads gave 40.2 dB. Those wider loads and the LO second pair below were run whole in CI on commit 54564de. There the low-range IIP3 fell to -6.45 dBm at ss_cold and the worst LO feedthrough of 8 samples rose to -39.4 dBc, and the wider loads alone gave -37.3 dBc (`signoff sim signoff/ingmix.toml conversion --corner tt`). Both went back to the sizes of commit f77f6f1, and the supply row's worst of 16 is left just under its 40 dB aim, with the row's 30 dB limit met.
+
+Three more levers were run and dropped:
+- 2 pF of balun-to-Gm coupling with 262 ohm gate resistors, and the Gm made 1.9 dB weaker through Rs and Rd to keep the RF current at the quad. The loss into the Gm gates fell from 3.5 to 1.9 dB, but the balun's drains lost the same, so the balun's gain at in_p did not move and the conversion gain fell 2 dB (NF 16.46 dB at tt).
+- A Gm of 1 mA a side in ten units, more strongly degenerated, with the bleed at 0.7 mA. The wider gates cost 2.4 dB of gain, and the bleed resistor's current, which follows VDD and the resistor corner, left the switches 0.15 mA at ff_hot.
+- An LO balun whose second pair drove the couplings without the followers. It halved the time both switches conduct, but the specification gives the LO balun source-follower outputs, so the followers stay, and the second pair now sits in front of them.
+
+### LO second pair (part of attempt 3, taken out again)
+
+Commit 68054c9 gave the LO balun a second differential pair with resistor loads between the first pair and the source followers, and commit e703509 took it out again, because it cost low-range IIP3 at ss_cold (-6.45 dBm with it and -5.67 dBm without it, both with the wider loads, from the CI run of 54564de and `signoff sim signoff/ingmix.toml twotone --corner ss_cold --samples 0`). It sharpens the first pair's sine-like drains, and the followers still drive the 1 pF couplings. The second pair takes 1.4 mA and each follower 0.8 mA (four sinks, not five), so the block draws 1.0 mA more at tt. The current bench gives idd_ma 13.02 mA before and 14.00 mA after at tt (schematic LO balun, extracted core).
 
 The second pair's swing is held near 0.5 V a side. Its drains dip about 0.2 V below their static low at each edge, while the pair recharges its tail node, and a deeper low would put the follower sinks in triode at ss_cold. The LO block bench (`signoff sim signoff/ingmix.toml block_lo_balun --corner ss_cold --samples 0`, schematic) gives a follower minimum of 0.164 V against the sink's 0.143 V of Vdsat at ss_cold, where the old follower bottomed at 0.06 V.
 
@@ -438,3 +541,19 @@ Runs of `signoff sim signoff/ingmix.toml noise conversion --corner tt,ss_cold,ff
 | lo_gate_vpp (V) | 1.08 to 0.88 | 1.08 to 0.89 | 0.97 to 0.79 |
 
 The fraction falls at tt and ff_hot but rises at ss_cold, where the smaller gate swing outweighs the faster crossing. A larger swing (a 430 ohm load) gave a faster crossing but let the follower reach 0.08 V at ss_cold. At tt on 8 mismatch samples the worst LO feedthrough is -42.5 dBc and the worst supply rejection 42.9 dB.
+
+### Where the noise is left
+
+The best design is the one that CI runs below. At ff_hot, where the noise figure is worst, the Gm devices make about half of the front end's share and the active loads about half of the IF side's. Their input-referred noise falls only with more balun gain ahead of the Gm, and that gain is held by the Gm's gate load on the balun's drains (the coupling lever) and by the balun's own IIP3 (attempt 1). The RF current at the quad is also 1.7 dB below tt at ff_hot, because the balun's gain follows its load resistors while the weakly degenerated Gm follows its devices' gm, and raising the degeneration costs the gain that it should hold (the 1 mA Gm). The noise_figure stretch row stays in signoff/pending with the best figures of the CI run.
+
+### The circuit fault that moves the model
+
+With the CG sink degenerated, sink_replica_width (the sink replica 22.2 um for 2.22 um) no longer fails its row. `signoff sim signoff/ingmix.toml match block_rf_balun --corner tt,ss_cold,ff_hot --samples 0` on a copy with the patch gave S11 of -10.6, -11.5 and -10.0 dB against the -8 dB limit, because the degenerated sink's current moves far less with its bias. The fault stays in signoff/ingmix.toml as a listed miss in signoff/pending. cg_load_length types the CG load 22.4 um long for 2.24 um. The common-gate drain then falls to about 0.2 V and S11 reads -5.1 dB at every corner. On a copy of commit f77f6f1 with it, the model bench at tt (`signoff sim signoff/ingmix.toml model match --corner tt --samples 0`) moved frontend_high_s from 8.09 to 5.47 mS and frontend_low_s from 5.70 to 3.82 mS, and the model's gain from 15.29 and 9.29 dB to 11.89 and 5.81 dB. model_gain still passes on the faulted copy (0.06 dB), as the model follows the faulted circuit.
+
+### Margins of release five
+
+The CI run of commit e703509 (below) gives the low-range IIP3 at -5.68 dBm at ss_cold, back above release four's -6.15 dBm. It moved there with the balanced CS and CG gains (180 to 164 ohm of CS load, +0.25 dB) and the buffer's fourteen sinks (+0.3 dB of the buffer's share of the IM3). The high range's IIP3 is -6.92, -8.51 and -6.07 dBm at tt, ss_cold and ff_hot (`signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1`, the command of `make twotone-high`, on the same design). Every binding row holds its margin but one. The supply row's worst of 16 samples is 39.7 dB, just under the 40 dB aim and well above its 30 dB limit, because the narrower loads turn more of the ripple's common mode differential. The LO feedthrough misses its -40 dBc stretch limit on 2 of 8 samples (worst -39.3 dBc). The feed shared by the x_p and x_n bleeds costs about 3 dB of it against the -42.6 dBc of commit f77f6f1, which had no feed and 37.4 dB of supply rejection, so the two margins trade against each other through that feed. The supply current is 13.0 mA at tt and 13.8 mA at ff_hot (`signoff sim signoff/ingmix.toml current --corner ff_hot --samples 0` on commit f77f6f1).
+
+### CI of release five
+
+CI ran on a clean clone of commit e703509, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 147 passed and model-test passed its 21 checks. signoff/core.toml ended in SIGNOFF PASS and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. `make test` took 1402 s of wall time, and the shell counted 111 min 0 s of user and 34 s of system CPU time, 1.86 CPU-hours against the 2.0 that this release set. An earlier CI run of commit 54564de (the wider loads and the LO second pair) took 1215 s and 1.54 CPU-hours. On 2 cores the same work needs about 56 minutes.
