@@ -57,12 +57,18 @@ option numdgt=9
 save xdut.out_p xdut.out_n xdut.lo_p xdut.lo_n vsense_p#branch vsense_n#branch
 
 * Sweep the high range with the quad held switched
+* pole_mhz is where the impedance has risen halfway in dB from its 100 kHz
+* value to its 44 MHz value. The bleed resistors carry most of the current,
+* so at ff_hot the 100 kHz value already lies above the 44 MHz value over
+* sqrt(2), and a crossing of that level need not exist.
 ac dec 40 100k 3g
 let zside = mag(v(xdut.out_p) - v(xdut.out_n))
+meas ac z_dc_ohm find zside at=100k
 meas ac r_eff_ohm find zside at=44e6
-let ztarget = zside*0 + r_eff_ohm/sqrt(2)
+let ztarget = zside*0 + sqrt(z_dc_ohm*r_eff_ohm)
 meas ac pole_hz when zside=ztarget rise=1
 let pole_mhz = pole_hz/1e6
+echo "z_dc_ohm = $&z_dc_ohm"
 echo "r_eff_ohm = $&r_eff_ohm"
 echo "pole_mhz = $&pole_mhz"
 wrdata load_switched_high.txt zside

@@ -24,7 +24,7 @@ XCgate15 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCgate16 ibg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Feed the Gm gates
 XRb_p ibg in_p VSS sky130_fd_pr__res_high_po w=2.85 l=3.35 $ about 525 ohm, 200 MHz high-pass with the balun coupling cap
-XRb_n ibg in_n VSS sky130_fd_pr__res_high_po w=2.85 l=3.35 $ matches XRb_p
+XRb_n ibg in_n VSS sky130_fd_pr__res_high_po w=2.85 l=4.0 $ about 630 ohm, a lower corner on the CS side that passes its drain ripple as the CG side passes its own
 
 * Transconduct each side
 XMgm_p1 x_p in_p s_p VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id near 16 at 0.1 mA a unit, L long for matching
@@ -69,8 +69,8 @@ XCfeed8 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfeed9 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfeed10 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfeed11 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRbleed_p bleed_feed x_p VSS sky130_fd_pr__res_high_po w=2.85 l=25.06 $ 3 kOhm, 0.3 mA at tt with x near 0.3 V
-XRbleed_n bleed_feed x_n VSS sky130_fd_pr__res_high_po w=2.85 l=25.06 $ matches XRbleed_p
+XRbleed_p bleed_feed x_p VSS sky130_fd_pr__res_high_po w=5.73 l=51.6 $ 3 kOhm, 0.3 mA at tt with x near 0.3 V, 5.73 um wide so its DC mismatch adds little LO feedthrough
+XRbleed_n bleed_feed x_n VSS sky130_fd_pr__res_high_po w=5.73 l=51.6 $ matches XRbleed_p
 
 * Add estimated wire load
 Cw_source_rep source_rep VSS 5f

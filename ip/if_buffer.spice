@@ -63,10 +63,10 @@ XMsf_n VDD gate_n IF_N VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8 
 
 * Roll off the LO behind the followers
 * Two caps face opposite ways so each output sees the same bottom plate. With
-* the followers' 60 ohm they put a pole near 600 MHz, which takes about 4 dB
-* off the LO and 0.02 dB off the IF.
-XCout_a IF_P IF_N sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, half of a 2 pF differential cap
-XCout_b IF_N IF_P sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ matches XCout_a
+* the followers' 60 ohm they put a pole near 300 MHz, which holds the worst
+* LO feedthrough 3 dB inside its limit and takes 0.03 dB off the IF.
+XCout_a IF_P IF_N sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, half of a 4 pF differential cap
+XCout_b IF_N IF_P sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ matches XCout_a
 
 * Add estimated wire loads
 * Each IF input carries 60 fF, the budget for the joined cell: about 45 fF

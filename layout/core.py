@@ -432,7 +432,7 @@ class Core:
                      "range_low": self.track("range_low", y - STEP, -20.0, 20.0),
                      "RANGE": self.track("RANGE", y - 2 * STEP, -20.0, 20.0)}
         c.label("m3", "RANGE", -19.0, y_control["RANGE"])
-        for switch, net, x_offset in ((row, "range_high", 1.5), (row_shunt, "range_low", 2.3)):
+        for switch, net, x_offset in ((row, "range_high", 1.5), (row_shunt, "range_low", 3.1)):
             x = switch.x - x_offset
             ys = self.bars_to([switch], net, x)
             for y_bar in ys:
@@ -481,16 +481,21 @@ class Core:
         return y_rails["VSS"]
 
     def switch_row(self, name, nets, gate, tracks, heads):
-        """A two-finger switch below its two tracks, with a substrate tap under it.
+        """A five-finger switch below its two tracks, with a substrate tap under it.
 
         heads holds the placed resistors whose lower heads drop to the track of
         the matching net. Returns the row and the tap's contact point.
         """
         c = self.canvas
-        finger = self.devices[name][2]["w"] / 2
+        # Split the switch into an odd number of fingers
+        # An even count puts the same net at both ends of the row, so both
+        # dummies hang on that side. Their extra capacitance unbalanced the
+        # shunt's two halves and turned the supply ripple differential.
+        fingers = 5
+        finger = self.devices[name][2]["w"] / fingers
         y = tracks[nets[1]] - 2.0
-        # Contact the fingers of 5 um or more at both ends
-        row = self.finger_row("n", -3.6, y - finger, finger, [(nets[0], nets[1], gate, 2)],
+        # End the row where the two-finger row ended, clear of the VDD drops to its right
+        row = self.finger_row("n", -0.5 - Row.span(fingers), y - finger, finger, [(nets[0], nets[1], gate, fingers)],
                               drains_up=True, top_gate=gate, both_ends=True)
         row.routes = [None] + ["up"] * (len(row.regions) - 2) + [None]
         row.route({net: (value - 0.4, value + 0.4) for net, value in tracks.items()})

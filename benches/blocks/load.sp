@@ -37,16 +37,16 @@ let load_vsg_v = v(vdd)-v(out_p)
 echo "load_vsg_v = $&load_vsg_v"
 
 * Sweep the high range
-* pole_mhz is where the per-side impedance has risen to its 44 MHz value
-* over sqrt(2). With ro across the load this pole is near
-* (gm+1/ro)/(2 pi Cex (1+R/ro)), about half of gm/(2 pi Cex).
+* pole_mhz is where the per-side impedance has risen halfway in dB from its
+* 100 kHz value to its 44 MHz value. The bleed resistors carry most of the
+* current, so the 100 kHz value can lie above the 44 MHz value over sqrt(2).
 * load_g_dc_ms is the side's conductance at 100 kHz, where Cex is still
 * nearly open, so it stands in for the load's gm plus its output conductance.
 ac dec 100 100k 3g
 let zside = mag(v(out_p)-v(out_n))/2
 meas ac z_dc find zside at=100k
 meas ac r_eff_ohm find zside at=44e6
-let zpole = r_eff_ohm/sqrt(2)
+let zpole = sqrt(z_dc*r_eff_ohm)
 meas ac pole_hz when zside=zpole rise=1
 meas ac z_max max zside from=100k to=3e9
 meas ac z_top find zside at=3e9

@@ -74,7 +74,7 @@ The project needs ngspice, Magic and Netgen, Icarus Verilog, the sky130A kit und
 
 ## Drawn core
 
-layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 70,855 um2 (0.07 mm2), most of it MIM. The two sides' 10 Cex units a side share one array of two rows on top, each column holding one unit of each side in a pattern that mirrors about the centre line, so both sides share one centroid. Each side's 16 Csh units sit in an array of their own beside the devices. The quad is cross-coupled in two rows. Each load instance is drawn as four fingers of 2.4 um, and the two sides' instances alternate four fingers at a time along two rows, one row the mirror of the other. The out_p and out_n tracks run one above the other, so only their trunks mirror. The bleed resistors stand outside the load resistors, one on each side. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
+layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 70,855 um2 (0.07 mm2), most of it MIM. The two sides' 10 Cex units a side share one array of two rows on top, each column holding one unit of each side in a pattern that mirrors about the centre line, so both sides share one centroid. Each side's 16 Csh units sit in an array of their own beside the devices. The quad is cross-coupled in two rows. Each load instance is drawn as four fingers of 2.4 um, and the two sides' instances alternate four fingers at a time along two rows, one row the mirror of the other. The out_p and out_n tracks run one above the other, so only their trunks mirror. The bleed resistors stand outside the load resistors, one on each side. The degeneration switch and the shunt switch are drawn as five fingers each, so each end of a row, with its dummy, sits on a different side of the switch. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
 
 ![Drawn core](doc/core_layout.png)
 

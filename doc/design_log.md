@@ -552,7 +552,46 @@ With the CG sink degenerated, sink_replica_width (the sink replica 22.2 um for 2
 
 ### Margins of release five
 
-The CI run of commit e703509 (below) gives the low-range IIP3 at -5.68 dBm at ss_cold, back above release four's -6.15 dBm. It moved there with the balanced CS and CG gains (180 to 164 ohm of CS load, +0.25 dB) and the buffer's fourteen sinks (+0.3 dB of the buffer's share of the IM3). The high range's IIP3 is -6.92, -8.51 and -6.07 dBm at tt, ss_cold and ff_hot (`signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1`, the command of `make twotone-high`, on the same design). Every binding row holds its margin but one. The supply row's worst of 16 samples is 39.7 dB, just under the 40 dB aim and well above its 30 dB limit, because the narrower loads turn more of the ripple's common mode differential. The LO feedthrough misses its -40 dBc stretch limit on 2 of 8 samples (worst -39.3 dBc). The feed shared by the x_p and x_n bleeds costs about 3 dB of it against the -42.6 dBc of commit f77f6f1, which had no feed and 37.4 dB of supply rejection, so the two margins trade against each other through that feed. The supply current is 13.0 mA at tt and 13.8 mA at ff_hot (`signoff sim signoff/ingmix.toml current --corner ff_hot --samples 0` on commit f77f6f1).
+The CI run of commit e703509 (below) gives the low-range IIP3 at -5.68 dBm at ss_cold, back above release four's -6.15 dBm. It moved there with the balanced CS and CG gains (180 to 164 ohm of CS load, +0.25 dB) and the buffer's fourteen sinks (+0.3 dB of the buffer's share of the IM3). The high range's IIP3 is -6.92, -8.51 and -6.07 dBm at tt, ss_cold and ff_hot (`signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1`, the command of `make twotone-high`, on the same design). Every binding row holds its margin but one. The supply row's worst of 16 samples is 39.7 dB, just under the 40 dB aim and well above its 30 dB limit, because the narrower loads turn more of the ripple's common mode differential. The LO feedthrough misses its -40 dBc stretch limit on 2 of 8 samples (worst -39.3 dBc). The feed shared by the x_p and x_n bleeds costs about 3 dB of it against the -42.6 dBc of commit f77f6f1, which had no feed and 37.4 dB of supply rejection, so the two margins seemed to trade against each other through that feed. The next section maps both and shows that the feed was not the cause. The supply current is 13.0 mA at tt and 13.8 mA at ff_hot (`signoff sim signoff/ingmix.toml current --corner ff_hot --samples 0` on commit f77f6f1).
+
+### Supply rejection and LO feedthrough, mapped and mended
+
+Both misses were mapped on the worst samples of commit c22fd1d at tt before anything was changed. The supply map used a copy of the supply bench that also records the 40 MHz tone at the Gm gates, at x_p and x_n, at out_p and out_n, at the quad gates and at the IF, each as a difference and as a common mode. Each sample's deck was then rerun alone with ngspice, under the start-up file that signoff writes, with one block at a time fed from a clean 1.8 V, or with the mismatch of one group of devices frozen. The kit's models draw each device's mismatch divided by the square root of its instance parameter mult, which scales nothing else, so mult=1e12 freezes one device and leaves every other draw of the sample as it was.
+
+| Supply tone at the IF, high range, tt sample 12 | dB below the supply tone |
+|---|---|
+| As run (commit c22fd1d) | 39.8 |
+| Mismatch of the core frozen | 49.0 |
+| Mismatch of the quad frozen | 48.4 |
+| Mismatch of the loads, their resistors or the Cex units frozen | 39.8 to 40.1 |
+| Mismatch of the balun, Gm, LO balun, bias or buffer frozen | 39.8 to 40.0 |
+| Core alone on the rippling supply, the rest on a clean one | 42.6 |
+| LO balun alone on the rippling supply | 47.1 |
+| RF balun and Gm alone on the rippling supply | 47.4 |
+| No mismatch at all, extracted core | 49.7 |
+| No mismatch at all, schematic core | 74.8 |
+
+Two parts add in phase on this sample: the quad's threshold mismatch turns the supply's common mode at the IF nodes differential, and a part that needs no mismatch at all appears only with the extracted core, only in the high range. Deleting every parasitic capacitor of the extraction left it in place. Tying the two dummies of the shunt switch to VSS removed it (65.4 dB with no mismatch). The shunt switch and the degeneration switch were drawn as two fingers, so both ends of each row, with their dummies, sat on shunt_a and on deg_p. In the high range the shunt switch is off, and the extra capacitance of the two dummies on shunt_a made the two shunt branches differ by enough to turn the common-mode ripple at out_p and out_n differential. layout/core.py now draws both switches as five fingers, so one end of each row, with its dummy, sits on each side. This was a design failure of release two's layout that only the supply bench showed.
+
+The map also showed a differential ripple at the Gm gates, 36 dB below the supply at every sample, which needs no mismatch. The CS and CG halves of the balun follow VDD differently at their drains (the CS through its own drain feedback, the CG through its drain-to-source conductance), and the 200 MHz high-pass passes their difference. XRb_n is now 630 ohm, 19 % above XRb_p, so the CS side's corner is lower by the ratio of the two drains' ripple. An AC run of the supply alone (a scratch AC deck of the whole mixer, schematic, with Rb_n swept from 3.35 to 4.1 um long and 4.0 um taken) puts the Gm gates' differential ripple at 55, 51 and 51 dB below the supply at tt, ss_cold and ff_hot, against 37, 34 and 41 dB before, and the RF gain from RF_IN to the Gm gates moves by 0.1 dB or less. It did not move the worst sample, where the quad path dominates, but it takes away a systematic path at every corner.
+
+For the LO feedthrough, the bleed resistors at x_p and x_n were the suspect. Their DC mismatch switched at the LO is LO feedthrough. The kit draws a res_high_po's body mismatch over the square root of its area and its head mismatch over the square root of its width. The shared feed of commit e703509 came with bleeds 25.06 um long where commit f77f6f1 had 42.6 um, both 2.85 um wide and both at 0.3 mA, so the shorter bleeds, not the feed, cost the feedthrough. At 5.73 um wide the worst of 8 samples went from -39.3 to -40.2 dBc, and the other samples moved both ways, so the bleeds are one of several mismatch terms. The larger lever is the roll-off behind the followers: the buffer's output cap went from 2 to 4 pF differential, a pole near 300 MHz with the followers' 60 ohm, and the worst sample went to -43.8 dBc with 0.03 dB less IF gain. The wider bleed was then trimmed from 51.6 um long to hold 3.0 kOhm (50.4 um gave 2.4 % less and raised the load's low-frequency impedance at ff_hot by 2.5 %).
+
+The figures after all four changes (`signoff sim signoff/ingmix.toml supply --corner tt --samples 16`, `conversion --corner tt --samples 8`, and `noise conversion twotone match current load model --corner tt,ss_cold,ff_hot --samples 0`, extracted core):
+
+| Figure | commit e703509 (CI) | mended |
+|---|---|---|
+| Supply rejection, worst of 16 | 39.7 dB (sample 12) | 46.2 dB (sample 3) |
+| LO feedthrough, worst of 8 | -39.3 dBc (sample 7) | -43.1 dBc (sample 7) |
+| Conversion gain, high range, tt / ss_cold / ff_hot | 15.0 / 17.7 / 12.5 dB | 15.04 / 17.71 / 12.53 dB |
+| IIP3, low range, tt / ss_cold / ff_hot | -4.47 / -5.68 / -3.74 dBm | -4.50 / -5.74 / -3.82 dBm |
+| IIP3, high range, tt / ss_cold / ff_hot | -6.92 / -8.51 / -6.07 dBm | -7.04 / -8.70 / -6.17 dBm |
+| Noise figure estimate, tt / ss_cold / ff_hot | 15.23 / 14.12 / 16.43 dB | 15.19 / 14.10 / 16.38 dB |
+| Load peaking in operation, worst corner | 0.35 dB | 0.34 dB |
+
+The high range's IIP3 fell 0.19 dB at ss_cold. Runs of `twotone_high --corner ss_cold --at high_range=1` with one change taken back at a time gave -8.56 dBm with the old output cap, -8.62 dBm with the old Rb_n and -8.71 dBm with the old bleeds, so the larger output cap costs 0.13 dB, as the followers drive twice the capacitance at 44 MHz, and Rb_n 0.07 dB. The low-range IIP3 keeps 0.41 dB over its -6.15 dBm target at ss_cold.
+
+The load bench's pole stood where the impedance rises through its 44 MHz value over sqrt(2). The bleed resistors at out_p and out_n carry most of the current, so at ff_hot the 100 kHz value lies near that level, and with the wider bleeds at 50.4 um it lay above it and the measure found nothing. benches/load.sp and benches/blocks/load.sp now take the level halfway in dB between the 100 kHz and the 44 MHz values. The pole then reads 5.3, 4.7 and 5.8 MHz at tt, ss_cold and ff_hot, where the old level gave 4.5 MHz at tt and 0.84 MHz at ff_hot.
 
 ### CI of release five
 
