@@ -593,6 +593,8 @@ The high range's IIP3 fell 0.19 dB at ss_cold. Runs of `twotone_high --corner ss
 
 The load bench's pole stood where the impedance rises through its 44 MHz value over sqrt(2). The bleed resistors at out_p and out_n carry most of the current, so at ff_hot the 100 kHz value lies near that level, and with the wider bleeds at 50.4 um it lay above it and the measure found nothing. benches/load.sp and benches/blocks/load.sp now take the level halfway in dB between the 100 kHz and the 44 MHz values. The pole then reads 5.3, 4.7 and 5.8 MHz at tt, ss_cold and ff_hot, where the old level gave 4.5 MHz at tt and 0.84 MHz at ff_hot.
 
+The input 1 dB compression points were rerun on this design (`signoff sim signoff/ingmix.toml compression --corner tt,ss_cold,ff_hot --samples 0`, the command of `make compression`, on commit 90a31d3). The high range compresses at -16.3, -18.1 and -15.6 dBm and the low range at -13.9, -15.3 and -13.3 dBm at tt, ss_cold and ff_hot, where release four's design gave -16.5, -18.5 and -15.2 dBm and -14.0, -15.6 and -13.0 dBm. The datasheet's plots were drawn again from the CI run of commit 90a31d3 (`make datasheet RUN=...`).
+
 ### CI of release five
 
-CI ran on a clean clone of commit e703509, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 147 passed and model-test passed its 21 checks. signoff/core.toml ended in SIGNOFF PASS and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. `make test` took 1402 s of wall time, and the shell counted 111 min 0 s of user and 34 s of system CPU time, 1.86 CPU-hours against the 2.0 that this release set. An earlier CI run of commit 54564de (the wider loads and the LO second pair) took 1215 s and 1.54 CPU-hours. On 2 cores the same work needs about 56 minutes.
+CI ran on a clean clone of commit 90a31d3, the design with the mended margins, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 147 passed and model-test passed its 21 checks. signoff/core.toml ended in SIGNOFF PASS and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. `make test` took 1137 s of wall time, and the shell counted 88 min 11 s of user and 24 s of system CPU time, 1.48 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 45 minutes. The README's results come from this run. Earlier CI runs of this release, on commit 54564de (the wider loads and the LO second pair) and on commit e703509 (the margins still short), took 1215 s and 1.54 CPU-hours, and 1402 s and 1.86 CPU-hours. The sum varies from one CI run to the next on this machine, as the CPU time record says, so the margin to 2.0 CPU-hours is read from the largest, 1.86.
