@@ -575,7 +575,7 @@ Two parts add in phase on this sample: the quad's threshold mismatch turns the s
 
 The map also showed a differential ripple at the Gm gates, 36 dB below the supply at every sample, which needs no mismatch. The CS and CG halves of the balun follow VDD differently at their drains (the CS through its own drain feedback, the CG through its drain-to-source conductance), and the 200 MHz high-pass passes their difference. XRb_n is now 630 ohm, 19 % above XRb_p, so the CS side's corner is lower by the ratio of the two drains' ripple. An AC run of the supply alone (a scratch AC deck of the whole mixer, schematic, with Rb_n swept from 3.35 to 4.1 um long and 4.0 um taken) puts the Gm gates' differential ripple at 55, 51 and 51 dB below the supply at tt, ss_cold and ff_hot, against 37, 34 and 41 dB before, and the RF gain from RF_IN to the Gm gates moves by 0.1 dB or less. It did not move the worst sample, where the quad path dominates, but it takes away a systematic path at every corner.
 
-For the LO feedthrough, the bleed resistors at x_p and x_n were the suspect. Their DC mismatch switched at the LO is LO feedthrough. The kit draws a res_high_po's body mismatch over the square root of its area and its head mismatch over the square root of its width. The shared feed of commit e703509 came with bleeds 25.06 um long where commit f77f6f1 had 42.6 um, both 2.85 um wide and both at 0.3 mA, so the shorter bleeds, not the feed, cost the feedthrough. At 5.73 um wide the worst of 8 samples went from -39.3 to -40.2 dBc, and the other samples moved both ways, so the bleeds are one of several mismatch terms. The larger lever is the roll-off behind the followers: the buffer's output cap went from 2 to 4 pF differential, a pole near 300 MHz with the followers' 60 ohm, and the worst sample went to -43.8 dBc with 0.03 dB less IF gain. The wider bleed was then trimmed from 51.6 um long to hold 3.0 kOhm (50.4 um gave 2.4 % less and raised the load's low-frequency impedance at ff_hot by 2.5 %).
+For the LO feedthrough, the bleed resistors at x_p and x_n were the suspect. Their DC mismatch switched at the LO is LO feedthrough. The kit draws a res_high_po's body mismatch over the square root of its area and its head mismatch over the square root of its width. The shared feed of commit e703509 came with bleeds 25.06 um long where commit f77f6f1 had 42.6 um, both 2.85 um wide and both at 0.3 mA, so the shorter bleeds, not the feed, cost the feedthrough. At 5.73 um wide the worst of 8 samples went from -39.3 to -40.2 dBc, and the other samples moved both ways, so the bleeds are one of several mismatch terms. The larger lever is the roll-off behind the followers: the buffer's output cap went from 2 to 4 pF differential, a pole near 300 MHz with the followers' 60 ohm, and the worst sample went to -43.8 dBc with 0.03 dB less IF gain. The wider bleed was then lengthened from 50.4 to 51.6 um to hold 3.0 kOhm, since 50.4 um gave 2.4 % less resistance and raised the load's low-frequency impedance at ff_hot by 2.5 %.
 
 The figures after all four changes (`signoff sim signoff/ingmix.toml supply --corner tt --samples 16`, `conversion --corner tt --samples 8`, and `noise conversion twotone match current load model --corner tt,ss_cold,ff_hot --samples 0`, extracted core):
 
@@ -591,7 +591,7 @@ The figures after all four changes (`signoff sim signoff/ingmix.toml supply --co
 
 The high range's IIP3 fell 0.19 dB at ss_cold. Runs of `twotone_high --corner ss_cold --at high_range=1` with one change taken back at a time gave -8.56 dBm with the old output cap, -8.62 dBm with the old Rb_n and -8.71 dBm with the old bleeds, so the larger output cap costs 0.13 dB, as the followers drive twice the capacitance at 44 MHz, and Rb_n 0.07 dB. The low-range IIP3 keeps 0.41 dB over its -6.15 dBm target at ss_cold.
 
-The load bench's pole stood where the impedance rises through its 44 MHz value over sqrt(2). The bleed resistors at out_p and out_n carry most of the current, so at ff_hot the 100 kHz value lies near that level, and with the wider bleeds at 50.4 um it lay above it and the measure found nothing. benches/load.sp and benches/blocks/load.sp now take the level halfway in dB between the 100 kHz and the 44 MHz values. The pole then reads 5.3, 4.7 and 5.8 MHz at tt, ss_cold and ff_hot, where the old level gave 4.5 MHz at tt and 0.84 MHz at ff_hot.
+The load bench's pole stood where the impedance rises through its 44 MHz value over sqrt(2). The bleed resistors at out_p and out_n carry most of the current, so at ff_hot the 100 kHz value lies near that level. On this design it lies above it (587 ohm against 584 ohm), and the measure found nothing. benches/load.sp and benches/blocks/load.sp now take the level halfway in dB between the 100 kHz and the 44 MHz values. The pole then reads 5.3, 4.7 and 5.8 MHz at tt, ss_cold and ff_hot, where the old level gave 4.5 MHz at tt and 0.84 MHz at ff_hot.
 
 The input 1 dB compression points were rerun on this design (`signoff sim signoff/ingmix.toml compression --corner tt,ss_cold,ff_hot --samples 0`, the command of `make compression`, on commit 90a31d3). The high range compresses at -16.3, -18.1 and -15.6 dBm and the low range at -13.9, -15.3 and -13.3 dBm at tt, ss_cold and ff_hot, where release four's design gave -16.5, -18.5 and -15.2 dBm and -14.0, -15.6 and -13.0 dBm. The datasheet's plots were drawn again from the CI run of commit 90a31d3 (`make datasheet RUN=...`).
 
