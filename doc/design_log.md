@@ -597,4 +597,4 @@ The input 1 dB compression points were rerun on this design (`signoff sim signof
 
 ### CI of release five
 
-CI ran on a clean clone of commit 90a31d3, the design with the mended margins, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 147 passed and model-test passed its 21 checks. signoff/core.toml ended in SIGNOFF PASS and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. `make test` took 1137 s of wall time, and the shell counted 88 min 11 s of user and 24 s of system CPU time, 1.48 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 45 minutes. The README's results come from this run. Earlier CI runs of this release, on commit 54564de (the wider loads and the LO second pair) and on commit e703509 (the margins still short), took 1215 s and 1.54 CPU-hours, and 1402 s and 1.86 CPU-hours. The sum varies from one CI run to the next on this machine, as the CPU time record says, so the margin to 2.0 CPU-hours is read from the largest, 1.86.
+CI ran on a clean clone of commit 90a31d3, the design with the mended margins, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 147 passed and model-test passed its 21 checks. signoff/core.toml ended in SIGNOFF PASS and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. `make test` took 1137 s of wall time, and the shell counted 88 min 11 s of user and 24 s of system CPU time, 1.48 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 45 minutes. The README's results come from this run. Earlier CI runs of this release, on commit 54564de (the wider loads and the LO second pair) and on commit e703509 (the margins still short), took 1215 s and 1.54 CPU-hours, and 1402 s and 1.86 CPU-hours. A second CI run, of commit fa7fdd6 (the same design, with two sentences of this log corrected), exited 0 with the same values to the last digit in spec/values.csv. It took 1465 s of wall time and 115 min 43 s of user and 33 s of system CPU time, 1.94 CPU-hours. The sum varies from one CI run to the next on this machine, as the CPU time record says, so the margin to 2.0 CPU-hours is read from the largest, 1.94, and it is thin. On 2 cores that sum needs about an hour, within CI's 120 minutes.
