@@ -432,6 +432,7 @@ class Core:
                      "range_low": self.track("range_low", y - STEP, -20.0, 20.0),
                      "RANGE": self.track("RANGE", y - 2 * STEP, -20.0, 20.0)}
         c.label("m3", "RANGE", -19.0, y_control["RANGE"])
+        # The shunt's drop keeps clear of the inverter's range_low drop at x = -7.75
         for switch, net, x_offset in ((row, "range_high", 1.5), (row_shunt, "range_low", 3.1)):
             x = switch.x - x_offset
             ys = self.bars_to([switch], net, x)
@@ -494,7 +495,7 @@ class Core:
         fingers = 5
         finger = self.devices[name][2]["w"] / fingers
         y = tracks[nets[1]] - 2.0
-        # End the row where the two-finger row ended, clear of the VDD drops to its right
+        # End the row at x = -0.5, clear of the VDD drops to its right
         row = self.finger_row("n", -0.5 - Row.span(fingers), y - finger, finger, [(nets[0], nets[1], gate, fingers)],
                               drains_up=True, top_gate=gate, both_ends=True)
         row.routes = [None] + ["up"] * (len(row.regions) - 2) + [None]
