@@ -589,7 +589,7 @@ The figures after all four changes (`signoff sim signoff/ingmix.toml supply --co
 | Noise figure estimate, tt / ss_cold / ff_hot | 15.23 / 14.12 / 16.43 dB | 15.19 / 14.10 / 16.38 dB |
 | Load peaking in operation, worst corner | 0.35 dB | 0.34 dB |
 
-The high range's IIP3 fell 0.19 dB at ss_cold. Runs of `twotone_high --corner ss_cold --at high_range=1` with one change taken back at a time gave -8.56 dBm with the old output cap, -8.62 dBm with the old Rb_n and -8.71 dBm with the old bleeds, so the larger output cap costs 0.13 dB, as the followers drive twice the capacitance at 44 MHz, and Rb_n 0.07 dB. The low-range IIP3 keeps 0.41 dB over its -6.15 dBm target at ss_cold.
+The high range's IIP3 fell 0.19 dB at ss_cold. Runs of `twotone_high --corner ss_cold --at high_range=1` with one change taken back at a time gave -8.56 dBm with the old output cap, -8.62 dBm with the old Rb_n and -8.71 dBm with the old bleeds, so the larger output cap costs 0.13 dB, as the followers drive twice the capacitance at 44 MHz, and Rb_n 0.07 dB. The low-range IIP3, noise figure and gain moved too, and the same copies, each with one change taken back, ran `twotone noise --corner ss_cold,ff_hot --samples 0`. The larger output cap costs 0.09 dB of low-range IIP3 and 0.03 dB of gain at ss_cold. The longer Rb_n passes 0.07 to 0.08 dB more gain at ss_cold and ff_hot, which costs 0.08 dB of low-range IIP3 at ss_cold and takes 0.05 dB off the noise figure at ff_hot. The wider x bleeds take 0.05 dB of gain at ss_cold and give back 0.06 dB of low-range IIP3. The five-finger range switches were not taken back alone. The low-range IIP3 keeps 0.41 dB over its -6.15 dBm target at ss_cold.
 
 The load bench's pole stood where the impedance rises through its 44 MHz value over sqrt(2). The bleed resistors at out_p and out_n carry most of the current, so at ff_hot the 100 kHz value lies near that level. On this design it lies above it (587 ohm against 584 ohm), and the measure found nothing. benches/load.sp and benches/blocks/load.sp now take the level halfway in dB between the 100 kHz and the 44 MHz values. The pole then reads 5.3, 4.7 and 5.8 MHz at tt, ss_cold and ff_hot, where the old level gave 4.5 MHz at tt and 0.84 MHz at ff_hot.
 
