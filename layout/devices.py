@@ -10,7 +10,17 @@ lone one). Gate fingers of 5 um or more are contacted at both ends (Row with
 both_ends). Tap rings guard the devices and the MIM arrays (tap_ring).
 """
 
+import os
+import re
+
 import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+UNIT = 30.0     # MIM unit side
+PITCH = 31.2    # MIM unit pitch, capm spacing 1.2
+TRACK = 0.8     # third-metal track width
+STEP = 1.6      # track pitch
+RING = 0.5      # tap ring width
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
@@ -387,3 +397,167 @@ def heads(layout, cell):
     boxes = sorted((polygon.bbox() for polygon in region.each()), key=lambda box: box.bottom)
     assert len(boxes) == 2, f"{cell.name}: expected two heads, found {len(boxes)}"
     return [box.to_dtype(layout.dbu) for box in boxes]
+
+
+def read_schematic(path, name):
+    """Every instance of subcircuit name as name -> (nets, model, parameters)."""
+    text = open(path).read()
+    start = text.index(f".subckt {name} ")
+    body = text[start:text.index(".ends", start)]
+    devices = {}
+    for line in body.splitlines()[1:]:
+        line = line.split("$")[0].strip()
+        if not line.startswith("X"):
+            continue
+        words = line.split()
+        parameters = dict(word.split("=") for word in words if "=" in word)
+        plain = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = (plain[:-1], plain[-1], {k: float(v) for k, v in parameters.items()})
+    return devices
+
+
+def group(devices, pattern):
+    """Instances whose names match pattern, in schematic order."""
+    return {name: device for name, device in devices.items() if re.fullmatch(pattern, name)}
+
+
+class Block:
+    """One drawn block: the devices of its schematic, its cell and wiring helpers.
+
+    A block's script subclasses this and draws in build(). Tracks are
+    horizontal third-metal wires, recorded by net in self.tracks.
+    """
+
+    def __init__(self, schematic, name):
+        self.name = name
+        self.devices = read_schematic(schematic, name)
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.canvas = Canvas(self.layout, name)
+        self.tracks = {}
+
+    def track(self, net, y, x0, x1):
+        """A horizontal third-metal track of net, centred at y."""
+        c = self.canvas
+        c.box("m3", x0, y - TRACK / 2, x1, y + TRACK / 2)
+        self.tracks.setdefault(net, []).append((y, x0, x1))
+        return y
+
+    def drop(self, x, y_from, y_track):
+        """A second-metal strap from y_from to a track, with two via2 cuts along it."""
+        c = self.canvas
+        top = max(y_from, y_track + 0.4)
+        bottom = min(y_from, y_track - 0.4)
+        c.box("m2", x - 0.15, bottom, x + 0.15, top)
+        c.cut_array("via2", x, y_track, 1, 2)
+
+    def land(self, x, y):
+        """A 2 by 2 via3 from a fourth-metal trunk onto a track at x, y."""
+        self.canvas.cut_array("via3", x, y, 2, 2)
+
+    def stack(self, lower, upper, x, y, size=1.2):
+        """A via stack from lower to upper metal centred at x, y."""
+        half = size / 2
+        self.canvas.via(lower, upper, x - half, y - half, x + half, y + half)
+
+    def head_via(self, head):
+        """Lift a resistor head to second metal, widening a narrow head's pad."""
+        half = max(head.width() / 2, 0.3)
+        x = head.center().x
+        self.canvas.via("m1", "m2", x - half, head.bottom, x + half, head.top)
+
+    def trunk(self, layer, x, y0, y1, width=1.2):
+        """A vertical strap on fourth or fifth metal."""
+        self.canvas.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1))
+
+    def bar_to(self, row, side, x_to):
+        """Extend a row's gate bar on first metal to x_to and return its centre y."""
+        x0, x1, y0, y1 = row.gate_bar(side)
+        self.canvas.box("m1", min(x0, x_to), y0, max(x1, x_to), y1)
+        return (y0 + y1) / 2
+
+    def bars_to(self, rows, net, x_to):
+        """Extend every gate bar of net, near and far, to x_to and return their centre ys."""
+        ys = []
+        for row in rows:
+            for side, band, bar_net, x0, x1, y0, y1 in row.bars():
+                if bar_net == net:
+                    self.canvas.box("m1", min(x0, x_to), y0, max(x1, x_to), y1)
+                    ys.append((y0 + y1) / 2)
+        return ys
+
+    def finger_row(self, kind, x, y, finger_width, units, drains_up, top_gate, both_ends=False):
+        """A row of units between dummies. Each unit is (drain, source, gate, fingers).
+
+        A unit runs drain, source, drain and so on, and shares its end strips
+        with its neighbours, so neighbouring units must agree there.
+        """
+        regions, gates = [units[0][0]], []
+        for drain, source, gate, fingers in units:
+            assert regions[-1] == drain, "neighbouring units must share their strip"
+            for finger in range(fingers):
+                regions.append(source if finger % 2 == 0 else drain)
+                gates.append(gate)
+        ends = regions[0], regions[-1]
+        regions = [ends[0]] + regions + [ends[1]]
+        gates = [ends[0]] + gates + [ends[1]]
+        sides = ["top" if gate in (top_gate, *ends) else "bottom" for gate in gates]
+        drain_nets = {unit[0] for unit in units}
+        routes = [None] + [("up" if drains_up else "down") if net in drain_nets
+                           else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
+        return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes, both_ends)
+
+    def resistors(self, prefix, x, y_top, direction):
+        """Place a group of parallel resistors, heads up, the first at x.
+
+        Further units step away from the centre line (direction -1 is left).
+        Returns the lower and upper head boxes of each unit, in core units.
+        """
+        placed = []
+        for index, name in enumerate(group(self.devices, prefix + r"\d*")):
+            cell = self.layout.cell(self.resistor_cells[name])
+            lower, upper = heads(self.layout, cell)
+            box = cell.dbbox()
+            dx = x + direction * index * (box.width() + 2.0) - box.center().x
+            dy = y_top - upper.top
+            self.canvas.place(cell, dx, dy)
+            placed.append((lower.moved(dx, dy), upper.moved(dx, dy)))
+        return placed
+
+    def draw_resistors(self):
+        """Draw every resistor size of the schematic with Magic's generator."""
+        sizes, cells = {}, {}
+        for name, (nets, model, parameters) in self.devices.items():
+            if model != "sky130_fd_pr__res_high_po":
+                continue
+            key = (parameters["w"], parameters["l"])
+            cell_name = "res_w{}_l{}".format(*key).replace(".", "p")
+            sizes[cell_name] = key
+            cells[name] = cell_name
+        gds = magic_resistors(sizes, os.path.join(ROOT, "build", "layout", self.name, "magic"))
+        self.layout.read(gds)
+        self.layout.delete_cell(self.layout.cell("resistors").cell_index())
+        self.resistor_cells = cells
+
+    def check_under_mim(self):
+        """Keep every shape below third metal wholly clear of the MIM units.
+
+        This is stricter than capm.10, which only forbids a shape to straddle a
+        MIM's edge, and it also keeps other nets' metal from under the arrays.
+        """
+        layout, cell = self.layout, self.canvas.cell
+        capm = db.Region(cell.begin_shapes_rec(layout.layer(89, 44))).merged()
+        for name in ("nwell", "diff", "tap", "poly", "li", "m1", "m2"):
+            region = db.Region(cell.begin_shapes_rec(self.canvas.index[name]))
+            under = region.interacting(capm)
+            assert under.is_empty(), f"{name} under a MIM unit at {under.bbox().to_dtype(layout.dbu)}"
+
+
+
+    def write(self, folder):
+        """Write the block's cell to folder/NAME.gds and return the path."""
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, f"{self.name}.gds")
+        self.canvas.cell.write(path)
+        print(f"layout: wrote {path}")
+        return path
