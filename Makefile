@@ -23,8 +23,9 @@ unit:
 
 # Draw the core from ip/core.spice into build/gds/core.gds
 layout:
-	@echo "make: drawing the core"
+	@echo "make: drawing the core and the Gm"
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/gm.py
 
 # Render the core's layout for the docs
 plots: layout

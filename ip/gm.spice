@@ -71,8 +71,5 @@ XCfeed10 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfeed11 bleed_feed VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRbleed_p bleed_feed x_p VSS sky130_fd_pr__res_high_po w=5.73 l=51.6 $ 3 kOhm, 0.3 mA at tt with x near 0.3 V, 5.73 um wide so its DC mismatch adds little LO feedthrough
 XRbleed_n bleed_feed x_n VSS sky130_fd_pr__res_high_po w=5.73 l=51.6 $ matches XRbleed_p
-
-* Add estimated wire load
-Cw_source_rep source_rep VSS 5f
 .ends gm
 
