@@ -388,15 +388,19 @@ class Gm(Block):
         self.half = far + 1.68 + 2.0
 
     def build(self):
+        print("layout: drawing the Gm's resistors with Magic")
         self.draw_resistors()
+        print("layout: drawing the Gm rows and their tracks")
         self.rows()
         self.tracks_and_ring()
         self.outline()
+        print("layout: placing the gate feed and degeneration resistors")
         self.gate_feed()
         self.degeneration()
         self.trunks()
         self.draw_tracks()
         self.ring_to_plates()
+        print("layout: drawing the gate and feed caps")
         self.gate_caps()
         self.feed()
         self.canvas.box("boundary", WEST, -self.half, self.east, self.half)
