@@ -55,17 +55,5 @@ XRload_n VDD drain_n VSS sky130_fd_pr__res_high_po w=5.73 l=1.6 $ about 164 ohm,
 * Couple to the Gm gates
 XChp_p in_p drain_p sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, 200 MHz high-pass with the Gm gate bias resistor
 XChp_n in_n drain_n sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ matches XChp_p
-
-* Add estimated wire load
-Cw_pbias pbias VSS 10f
-Cw_cg_bias cg_bias VSS 10f
-Cw_rep_source rep_source VSS 5f
-Cw_sink_bias sink_bias VSS 10f
-Cw_drain_p drain_p VSS 15f
-Cw_drain_n drain_n VSS 15f
-Cw_cs_gate cs_gate VSS 10f
-Cw_sink_source1 sink_source1 VSS 5f
-Cw_sink_source2 sink_source2 VSS 5f
-Cw_sink_rep_source sink_rep_source VSS 5f
 .ends rf_balun
 
