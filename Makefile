@@ -25,6 +25,7 @@ unit:
 layout:
 	@echo "make: drawing the core"
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/rf_balun.py
 
 # Render the core's layout for the docs
 plots: layout
