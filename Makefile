@@ -21,10 +21,12 @@ unit:
 	@echo "make: unit tests of the measurement and the model"
 	python3 -m pytest -v tests
 
-# Draw the core from ip/core.spice into build/gds/core.gds
+# Draw each drawn block from its schematic into build/gds/, with a LEF
+# abstract of each block but the core in build/lef/
 layout:
-	@echo "make: drawing the core and the Gm"
+	@echo "make: drawing the core, the RF balun, the Gm and the bias bank"
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/rf_balun.py
 	$(PYTHON) layout/gm.py
 
 # Render the core's layout for the docs
