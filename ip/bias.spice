@@ -4,12 +4,14 @@
 
 * Take the reference current
 XMref IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA diode, long for mirror accuracy
-XCnref IREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, holds the NMOS rail quiet
+XCnref1 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit, two give 2 pF, which holds the NMOS rail quiet
+XCnref2 IREF VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ unit of XCnref1
 
 * Make the PMOS rail
 XMpmaster pref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA into the PMOS diode
 XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ low overdrive, so every output keeps its VDS at ss_cold
-XCpref pref VDD sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF to VDD, so a supply tone leaves VSG unchanged
+XCpref1 pref VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit, two give 2 pF to VDD, so a supply tone leaves VSG unchanged
+XCpref2 pref VDD sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ unit of XCpref1
 
 * Source 100 uA into each block
 XMout_rf ib_rf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
@@ -23,11 +25,7 @@ XMout_buf ib_buf pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5
 XMout_sw vsw pref VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=0.5 ad=14.5 as=14.5 pd=101 ps=101 $ matches XMpref
 XMreplica vsw vsw rx VSS sky130_fd_pr__nfet_01v8 w=13.3 l=0.15 ad=3.86 as=3.86 pd=27.2 ps=27.2 $ a third of a 40 um switch at 100 uA, same density as 0.3 mA
 XRx rx VSS VSS sky130_fd_pr__res_high_po w=2.85 l=19.6 $ 2.38 kOhm, about 0.24 V at 100 uA
-XCvsw vsw VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, filters the switch bias
-* Estimated wire loads
-Cw_iref IREF VSS 20f $ estimated wire load, rail to every NMOS mirror
-Cw_pref pref VSS 20f $ estimated wire load, rail to every PMOS mirror
-Cw_rx rx VSS 5f $ estimated wire load
-Cw_vsw vsw VSS 10f $ estimated wire load, to the LO balun
+XCvsw1 vsw VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit, two give 2 pF, which filter the switch bias
+XCvsw2 vsw VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ unit of XCvsw1
 
 .ends bias
