@@ -21,10 +21,11 @@ unit:
 	@echo "make: unit tests of the measurement and the model"
 	python3 -m pytest -v tests
 
-# Draw the core from ip/core.spice into build/gds/core.gds
+# Draw the core and the bias bank from their schematics into build/gds
 layout:
-	@echo "make: drawing the core"
+	@echo "make: drawing the core and the bias bank"
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bias.py
 
 # Render the core's layout for the docs
 plots: layout

@@ -1,0 +1,313 @@
+"""Ingmix bias bank layout
+
+Draws ip/bias.spice as build/gds/bias.gds and its LEF abstract as
+build/lef/bias.lef. Sizes and unit counts are read from the schematic, so the
+drawing follows it. The PMOS mirror row lies at the top, under the output
+ports on the north edge, with the NMOS mirror, the switch replica and its
+resistor below it in a substrate tap ring. The three MIM capacitors stand in
+columns at the bottom, over IREF on the south edge. VDD runs along the west
+edge and VSS along the east edge, both on third metal. The script refuses a
+layer below metal 3 under a MIM unit, and a single-cut via2, via3 or via4
+outside one.
+"""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import (RING, ROOT, STEP, TRACK, Block, Row, check_cuts, group, heads, mim_unit, snap,  # noqa: E402
+                     tap_ring, tap_strip)
+from lef import write_lef  # noqa: E402
+
+RAIL = 2.0          # width of the VDD and VSS strips
+MIM_SPACE = 1.2     # capm spacing within a column's plate
+PLATE_GAP = 4.0     # capm to capm between plates of different nets, over capm.11's 1.34 um
+PMOS_FINGER = 7.0   # widest PMOS mirror finger
+SWITCH_BIN = 7.0    # narrowest finger of the kit model bin that holds the core's 10 um switch fingers
+PORTS = ["ib_rf", "ib_gm", "ib_lo", "vsw", "ib_buf"]
+
+
+def gate_row(length):
+    """A Row class whose gates are length long."""
+    return type(f"Row_l{length}", (Row,), {"GATE": length})
+
+
+class Bias(Block):
+
+    def __init__(self, schematic):
+        super().__init__(schematic, "bias")
+
+    def row(self, kind, length, x, y, finger_width, units, drains_up, top_gate, both_ends=False):
+        """A row of units between dummies, with gates of any length.
+
+        Block.finger_row draws 0.15 um gates only; this is the same row
+        with the gate length of the schematic.
+        """
+        regions, gates = [units[0][0]], []
+        for drain, source, gate, fingers in units:
+            assert regions[-1] == drain, "neighbouring units must share their strip"
+            for finger in range(fingers):
+                regions.append(source if finger % 2 == 0 else drain)
+                gates.append(gate)
+        ends = regions[0], regions[-1]
+        regions = [ends[0]] + regions + [ends[1]]
+        gates = [ends[0]] + gates + [ends[1]]
+        sides = ["top" if gate in (top_gate, *ends) else "bottom" for gate in gates]
+        drain_nets = {unit[0] for unit in units}
+        routes = [None] + [("up" if drains_up else "down") if net in drain_nets
+                           else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
+        return gate_row(length)(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes, both_ends)
+
+    def collect(self, rows, net, x, y_track):
+        """Join every gate bar of net at x and drop it onto its track."""
+        c = self.canvas
+        ys = self.bars_to(rows, net, x)
+        for y in ys:
+            c.via("m1", "m2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+        c.box("m2", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
+        self.drop(x, min(ys) if y_track < min(ys) else max(ys), y_track)
+
+    def columns(self):
+        """Lay out the cell's width: the rails and the three capacitor columns."""
+        self.caps = {}
+        for prefix in ("XCpref", "XCnref", "XCvsw"):
+            units = group(self.devices, prefix + r"\d+")
+            assert units, f"no {prefix} units"
+            sizes = {(parameters["w"], parameters["l"]) for nets, model, parameters in units.values()}
+            assert len(sizes) == 1 and sizes.pop()[0] <= 30.0, f"{prefix} units must be one square of 30 um or less"
+            self.caps[prefix] = units
+        side = next(iter(self.caps["XCpref"].values()))[2]["w"]
+        self.side = side
+        x = RAIL + 2.0
+        self.column_x = {}
+        # XCpref's plate is VDD, the other two share a VSS plate
+        for prefix, gap in (("XCpref", 0.0), ("XCnref", PLATE_GAP), ("XCvsw", MIM_SPACE)):
+            x += gap
+            self.column_x[prefix] = x
+            x += side
+        self.width = x + 2.0 + RAIL
+
+    def capacitors(self, y0):
+        """Each capacitor's units stacked in a column on its plate, top plates joined on fourth metal."""
+        c = self.canvas
+        side = self.side
+        count = max(len(units) for units in self.caps.values())
+        top = y0 + count * side + (count - 1) * MIM_SPACE
+        for prefix, units in self.caps.items():
+            x0 = self.column_x[prefix]
+            for index in range(len(units)):
+                mim_unit(c, x0, y0 + index * (side + MIM_SPACE), side, plate=False)
+            c.box("m4", x0 + 0.2, y0 + 0.2, x0 + side - 0.2, top - 0.2)
+
+        # Draw the VDD plate onto the west strip and the VSS plate onto the east strip
+        x_pref = self.column_x["XCpref"]
+        c.box("m3", RAIL, y0 - 0.2, x_pref + side + 0.2, top + 0.2)
+        c.box("m3", self.column_x["XCnref"] - 0.2, y0 - 0.2, self.width - RAIL, top + 0.2)
+        self.cap_span = (y0, top)
+        return top
+
+    def nmos(self, y_tracks):
+        """The NMOS mirror, the replica and its resistor in a substrate ring, tracks above and below."""
+        c = self.canvas
+        mirror = {name: device for name, device in self.devices.items()
+                  if device[1] == "sky130_fd_pr__nfet_01v8" and device[0][1] == "IREF"}
+        assert sorted(nets[0] for nets, _, _ in mirror.values()) == ["IREF", "pref"], "two IREF mirror devices"
+        widths = {(parameters["w"], parameters["l"]) for _, _, parameters in mirror.values()}
+        assert len(widths) == 1, "the NMOS mirror devices differ"
+        width, length = widths.pop()
+        replica_nets, _, replica = self.devices["XMreplica"]
+        drain, gate, source = replica_nets[:3]
+        assert drain == gate == "vsw", "the replica is a vsw diode"
+
+        # Lay the lower tracks
+        y_rx = y_tracks
+        y_vss = y_rx + STEP
+        # Draw each mirror device in two fingers and the replica in fingers of 7 um or more
+        # Fingers of 2.5 um fall in another model bin, which read 1.7 points
+        # more bias error at ss_cold than the schematic's 10 um devices. The
+        # replica stays in the bin of the core's switches, which it copies.
+        mirror_finger = width / 2
+        replica_fingers = max(1, math.floor(replica["w"] / SWITCH_BIN))
+        replica_finger = replica["w"] / replica_fingers
+        resistor = self.layout.cell(self.resistor_cells["XRx"])
+        rotate = db.DCplxTrans(1.0, 90, False, 0, 0)
+        box = resistor.dbbox().transformed(rotate)
+        tall = max(mirror_finger, replica_finger, box.height())
+        clear = Row.REACH[True] + 0.35
+        ring_y0 = y_vss + 1.0
+        y_row = ring_y0 + RING + clear
+        ring_y1 = y_row + tall + clear + RING
+
+        # Draw the mirror A B B A on shared sources, drains at the ends and in the middle
+        x = RAIL + 6.5
+        units = [("IREF", "VSS", "IREF", 1), ("VSS", "pref", "IREF", 2), ("VSS", "IREF", "IREF", 1)]
+        mirror_row = self.row("n", length, x, y_row, mirror_finger, units, drains_up=True, top_gate="IREF",
+                              both_ends=mirror_finger >= 5.0)
+        mirror_row.routes = [None] + ["down" if net == "VSS" else "up" for net in mirror_row.regions[1:-1]] + [None]
+        x = mirror_row.x + mirror_row.length + 3.0
+        replica_row = self.row("n", replica["l"], x, y_row, replica_finger,
+                               [(drain, source, gate, replica_fingers)], drains_up=True, top_gate=gate,
+                               both_ends=replica_finger >= 5.0)
+
+        # Place the resistor on its side beside the replica
+        x_resistor = replica_row.x + replica_row.length + 3.0
+        dx, dy = snap(x_resistor - box.left), snap(y_row + tall / 2 - box.center().y)
+        place = db.DCplxTrans(1.0, 90, False, dx, dy)
+        c.place(resistor, dx, dy, rotation=90)
+        ends = sorted((head.transformed(place) for head in heads(self.layout, resistor)), key=lambda head: head.left)
+        x_ring1 = ends[-1].right + 1.5
+
+        # Lay the upper tracks
+        y_upper = ring_y1 + 1.0
+        upper = {"IREF": y_upper, "pref": y_upper + STEP, "vsw": y_upper + 2 * STEP}
+        x0, x1 = RAIL + 2.0, self.width - RAIL - 2.0
+        for net, y in upper.items():
+            self.track(net, y, x0, x1)
+        self.track("VSS", y_vss, x0, self.width - RAIL)
+        self.track(source, y_rx, replica_row.x - 0.5, ends[0].center().x + 0.5)
+        buses = {net: (y - TRACK / 2, y + TRACK / 2) for net, y in dict(upper, VSS=y_vss, **{source: y_rx}).items()}
+        mirror_row.route(buses)
+        replica_row.route(buses)
+
+        # Join the gates on their tracks, inside the ring
+        self.collect([mirror_row], "IREF", mirror_row.x - 1.2, upper["IREF"])
+        self.collect([replica_row], gate, replica_row.x + replica_row.length + 1.2, upper[gate])
+
+        # Reach the resistor's heads, rx on the left and VSS on the right
+        for head, y in zip(ends, (y_rx, y_vss)):
+            self.head_via(head)
+            self.drop(head.center().x, head.center().y, y)
+
+        # Guard the NMOS devices with a substrate ring tied to VSS at both lower corners
+        ring = (mirror_row.x - 3.5, ring_y0, x_ring1, ring_y1)
+        tap_ring(c, "p", *ring, width=RING)
+        for x_tie in (ring[0] + 0.8, ring[2] - 0.8):
+            c.via("m1", "m2", x_tie - 0.45, ring_y0, x_tie + 0.45, ring_y0 + RING)
+            self.drop(x_tie, ring_y0 + RING / 2, y_vss)
+        self.nmos_ring = ring
+        return upper["vsw"] + TRACK / 2
+
+    def pmos(self, y_bottom):
+        """The reference and the five outputs in one row, each output spread about the centre.
+
+        Each device is units of two fingers on a shared VDD strip. Half the
+        row runs the devices forwards and back, and the other half mirrors
+        it, so every device's centroid is the row's centre.
+        """
+        c = self.canvas
+        devices = {name: device for name, device in self.devices.items() if device[1] == "sky130_fd_pr__pfet_01v8"}
+        sizes = {(parameters["w"], parameters["l"]) for _, _, parameters in devices.values()}
+        assert len(sizes) == 1, "the PMOS mirror devices differ"
+        width, length = sizes.pop()
+        assert all(nets[1] == "pref" and nets[2] == "VDD" for nets, _, _ in devices.values())
+        fingers = 4 * math.ceil(width / (4 * PMOS_FINGER))
+        finger = width / fingers
+        units = fingers // 2
+        order = [nets[0] for nets, _, _ in devices.values()]
+        half = []
+        for index in range(units // 2):
+            half += order if index % 2 == 0 else order[::-1]
+        plan = half + half[::-1]
+        for net in order:
+            places = [index for index, name in enumerate(plan) if name == net]
+            assert abs(sum(places) / len(places) - (len(plan) - 1) / 2) < 1e-9, f"{net} off the centre"
+
+        # Lay the VDD track, the well tap and the row
+        y_vdd = y_bottom + 1.6
+        y_row = y_vdd + 2.6
+        span = gate_row(length).span(len(plan) * 2)
+        x0 = (self.width - span) / 2 + 1.0
+        # Contact the long fingers at both ends, pref near on top
+        row = self.row("p", length, x0, y_row, finger, [("VDD", net, "pref", 2) for net in plan],
+                       drains_up=False, top_gate="pref", both_ends=finger >= 5.0)
+        x1 = x0 + row.length
+        tap_y = y_row - 1.8
+        tap_strip(c, "n", x0, x1, tap_y)
+        c.box("nwell", x0 - 1.0, y_row - 2.3, x1 + 1.0, y_row + finger + 1.3)
+
+        # Lay the output tracks, pref nearest the row
+        y = y_row + finger + 2.6
+        upper = {}
+        for net in ["pref"] + PORTS:
+            upper[net] = self.track(net, y, RAIL + 2.0, self.width - RAIL - 2.0)
+            y += STEP
+        self.track("VDD", y_vdd, 0.0, x1 + 1.0)
+        buses = {net: (value - TRACK / 2, value + TRACK / 2) for net, value in dict(upper, VDD=y_vdd).items()}
+        row.route(buses)
+        # Tie the well to the VDD strips
+        for sx, net, route in zip(row.strip_x, row.regions, row.routes):
+            if net == "VDD" and route:
+                c.box("via1", sx - 0.075, tap_y + 0.175, sx + 0.075, tap_y + 0.325)
+        self.collect([row], "pref", x0 - 1.5, upper["pref"])
+        self.pmos_row = row
+        return y - STEP + TRACK / 2
+
+    def trunks(self, height):
+        """Fourth-metal trunks from the capacitors and the output tracks to their ports."""
+        c = self.canvas
+        side = self.side
+        y_cap0, y_cap1 = self.cap_span
+        middle = (y_cap0 + y_cap1) / 2
+
+        # Lift each top plate to its tracks
+        for prefix, net, offset in (("XCpref", "pref", 3.0), ("XCnref", "IREF", side / 2), ("XCvsw", "vsw", 3.0)):
+            x = self.column_x[prefix] + offset
+            ys = [y for y, x0, x1 in self.tracks[net] if x0 <= x <= x1]
+            top = height if net == "vsw" else max(ys) + TRACK / 2
+            bottom = 0.0 if net == "IREF" else middle
+            self.trunk("m4", x, bottom, top)
+            for y in ys:
+                self.land(x, y)
+            self.ports[net] = x
+
+        # Run the outputs to the north edge, west to east in port order
+        x_vsw = self.ports["vsw"]
+        step = (x_vsw - self.column_x["XCpref"] - 6.0) / 3
+        xs = [snap(self.column_x["XCpref"] + 6.0 + index * step) for index in range(3)] + [x_vsw, x_vsw + 10.0]
+        for net, x in zip(PORTS, xs):
+            if net != "vsw":
+                y = self.tracks[net][0][0]
+                self.trunk("m4", x, y - TRACK / 2, height)
+                self.land(x, y)
+            c.label("m4", net, x, height - 0.5)
+        c.label("m4", "IREF", self.ports["IREF"], 0.5)
+        assert xs == sorted(xs) and xs[-1] < self.width - RAIL - 1.0, "outputs out of order"
+
+    def rails(self, height):
+        """The VDD strip on the west edge and the VSS strip on the east edge."""
+        c = self.canvas
+        c.box("m3", 0.0, 0.0, RAIL, height)
+        c.box("m3", self.width - RAIL, 0.0, self.width, height)
+        c.label("m3", "VDD", RAIL / 2, height / 2)
+        c.label("m3", "VSS", self.width - RAIL / 2, height / 2)
+
+    def build(self):
+        self.ports = {}
+        self.draw_resistors()
+        self.columns()
+        top = self.capacitors(3.0)
+        y = self.nmos(top + 2.5)
+        y = self.pmos(y)
+        height = y + 2.5
+        self.trunks(height)
+        self.rails(height)
+        self.canvas.box("boundary", 0.0, 0.0, self.width, height)
+        print(f"layout: bias is {self.width:.2f} by {height:.2f} um")
+        self.check_under_mim()
+        check_cuts(self.layout, self.layout.cell("bias"))
+        return self
+
+
+def main():
+    schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", "bias.spice")
+    bias = Bias(schematic).build()
+    bias.write(os.path.join(ROOT, "build", "gds"))
+    os.makedirs(os.path.join(ROOT, "build", "lef"), exist_ok=True)
+    write_lef(bias.layout, bias.canvas.cell, os.path.join(ROOT, "build", "lef", "bias.lef"))
+
+
+if __name__ == "__main__":
+    main()
