@@ -89,6 +89,9 @@ class Bias(Block):
             self.column_x[prefix] = x
             x += side
         self.width = x + 2.0 + RAIL
+        # Lift pref west of the PMOS row and vsw east of it, so no trunk crosses a device
+        self.trunk_x = {"pref": self.column_x["XCpref"] + 3.0, "IREF": self.column_x["XCnref"] + 1.5,
+                        "vsw": self.column_x["XCvsw"] + side - 3.0}
 
     def capacitors(self, y0):
         """Each capacitor's units stacked in a column on its plate, top plates joined on fourth metal."""
@@ -122,7 +125,7 @@ class Bias(Block):
         drain, gate, source = replica_nets[:3]
         assert drain == gate == "vsw", "the replica is a vsw diode"
 
-        # Lay the lower tracks
+        # Stack the band from its lower tracks up
         y_rx = y_tracks
         y_vss = y_rx + STEP
         # Draw each mirror device in two fingers and the replica in fingers of 7 um or more
@@ -153,7 +156,7 @@ class Bias(Block):
                                both_ends=replica_finger >= 5.0)
 
         # Place the resistor on its side beside the replica
-        x_resistor = replica_row.x + replica_row.length + 3.0
+        x_resistor = max(replica_row.x + replica_row.length + 3.0, self.trunk_x["IREF"] + 2.0)
         dx, dy = snap(x_resistor - box.left), snap(y_row + tall / 2 - box.center().y)
         place = db.DCplxTrans(1.0, 90, False, dx, dy)
         c.place(resistor, dx, dy, rotation=90)
@@ -187,6 +190,7 @@ class Bias(Block):
         for x_tie in (ring[0] + 0.8, ring[2] - 0.8):
             c.via("m1", "m2", x_tie - 0.45, ring_y0, x_tie + 0.45, ring_y0 + RING)
             self.drop(x_tie, ring_y0 + RING / 2, y_vss)
+        assert ring[2] < self.trunk_x["vsw"] - 1.5, "the NMOS ring reaches the vsw trunk"
         self.nmos_ring = ring
         return upper["vsw"] + TRACK / 2
 
@@ -219,7 +223,9 @@ class Bias(Block):
         y_vdd = y_bottom + 1.6
         y_row = y_vdd + 2.6
         span = gate_row(length).span(len(plan) * 2)
-        x0 = (self.width - span) / 2 + 1.0
+        x0 = snap((self.trunk_x["pref"] + self.trunk_x["vsw"]) / 2 - span / 2)
+        assert self.trunk_x["pref"] + 2.0 < x0 - 1.5 and x0 + span + 2.0 < self.trunk_x["vsw"], \
+            "the PMOS row no longer fits between the trunks; draw it in two rows"
         # Contact the long fingers at both ends, pref near on top
         row = self.row("p", length, x0, y_row, finger, [("VDD", net, "pref", 2) for net in plan],
                        drains_up=False, top_gate="pref", both_ends=finger >= 5.0)
@@ -248,33 +254,26 @@ class Bias(Block):
     def trunks(self, height):
         """Fourth-metal trunks from the capacitors and the output tracks to their ports."""
         c = self.canvas
-        side = self.side
-        y_cap0, y_cap1 = self.cap_span
-        middle = (y_cap0 + y_cap1) / 2
+        middle = sum(self.cap_span) / 2
 
-        # Lift each top plate to its tracks
-        for prefix, net, offset in (("XCpref", "pref", 3.0), ("XCnref", "IREF", side / 2), ("XCvsw", "vsw", 3.0)):
-            x = self.column_x[prefix] + offset
+        # Lift each top plate to its tracks, IREF down to the south edge too
+        for net, x in self.trunk_x.items():
             ys = [y for y, x0, x1 in self.tracks[net] if x0 <= x <= x1]
-            top = height if net == "vsw" else max(ys) + TRACK / 2
             bottom = 0.0 if net == "IREF" else middle
-            self.trunk("m4", x, bottom, top)
+            self.trunk("m4", x, bottom, max(ys) + TRACK / 2)
             for y in ys:
                 self.land(x, y)
-            self.ports[net] = x
+        c.label("m4", "IREF", self.trunk_x["IREF"], 0.5)
 
         # Run the outputs to the north edge, west to east in port order
-        x_vsw = self.ports["vsw"]
-        step = (x_vsw - self.column_x["XCpref"] - 6.0) / 3
-        xs = [snap(self.column_x["XCpref"] + 6.0 + index * step) for index in range(3)] + [x_vsw, x_vsw + 10.0]
-        for net, x in zip(PORTS, xs):
-            if net != "vsw":
-                y = self.tracks[net][0][0]
-                self.trunk("m4", x, y - TRACK / 2, height)
-                self.land(x, y)
+        x_first = self.column_x["XCpref"] + 6.0
+        step = (self.width - RAIL - 10.0 - x_first) / (len(PORTS) - 1)
+        for index, net in enumerate(PORTS):
+            x = snap(x_first + index * step)
+            y = max(y for y, x0, x1 in self.tracks[net])
+            self.trunk("m4", x, y - TRACK / 2, height)
+            self.land(x, y)
             c.label("m4", net, x, height - 0.5)
-        c.label("m4", "IREF", self.ports["IREF"], 0.5)
-        assert xs == sorted(xs) and xs[-1] < self.width - RAIL - 1.0, "outputs out of order"
 
     def rails(self, height):
         """The VDD strip on the west edge and the VSS strip on the east edge."""
@@ -285,7 +284,6 @@ class Bias(Block):
         c.label("m3", "VSS", self.width - RAIL / 2, height / 2)
 
     def build(self):
-        self.ports = {}
         self.draw_resistors()
         self.columns()
         top = self.capacitors(3.0)
