@@ -2,9 +2,10 @@
 
 Draws ip/bias.spice as build/gds/bias.gds and its LEF abstract as
 build/lef/bias.lef. Sizes and unit counts are read from the schematic, so the
-drawing follows it. The PMOS mirror row lies at the top, under the output
-ports on the north edge, with the NMOS mirror, the switch replica and its
-resistor below it in a substrate tap ring. The three MIM capacitors stand in
+drawing follows it. The PMOS mirror lies at the top in two rows, with its
+output tracks between them, and the NMOS mirror, the switch replica and its
+resistor below it in a substrate tap ring. The outputs rise beside the upper
+PMOS row to their ports on the north edge. The three MIM capacitors stand in
 columns at the bottom, over IREF on the south edge. VDD runs along the west
 edge and VSS along the east edge, both on third metal. The script refuses a
 layer below metal 3 under a MIM unit, and a single-cut via2, via3 or via4
@@ -25,7 +26,10 @@ from lef import write_lef  # noqa: E402
 RAIL = 2.0          # width of the VDD and VSS strips
 MIM_SPACE = 1.2     # capm spacing within a column's plate
 PLATE_GAP = 4.0     # capm to capm between plates of different nets, over capm.11's 1.34 um
-PMOS_FINGER = 7.0   # widest PMOS mirror finger
+# Narrowest W of the kit's pfet_01v8 bin for W 7 to 100 um at L 1 to 2 um,
+# which holds the schematic's 100/1 mirror devices
+PMOS_BIN = 7.0
+TRUNK_PITCH = 2.4   # fourth-metal trunk pitch
 SWITCH_BIN = 7.0    # narrowest finger of the kit model bin that holds the core's 10 um switch fingers
 PORTS = ["ib_rf", "ib_gm", "ib_lo", "vsw", "ib_buf"]
 
@@ -40,11 +44,12 @@ class Bias(Block):
     def __init__(self, schematic):
         super().__init__(schematic, "bias")
 
-    def row(self, kind, length, x, y, finger_width, units, drains_up, top_gate, both_ends=False):
+    def row(self, kind, length, x, y, finger_width, units, drains_up, top_gate, both_ends=False, near="top"):
         """A row of units between dummies, with gates of any length.
 
         Block.finger_row draws 0.15 um gates only; this is the same row
-        with the gate length of the schematic.
+        with the gate length of the schematic. near is the side of
+        top_gate's near contacts. The dummies are contacted on top.
         """
         regions, gates = [units[0][0]], []
         for drain, source, gate, fingers in units:
@@ -55,7 +60,8 @@ class Bias(Block):
         ends = regions[0], regions[-1]
         regions = [ends[0]] + regions + [ends[1]]
         gates = [ends[0]] + gates + [ends[1]]
-        sides = ["top" if gate in (top_gate, *ends) else "bottom" for gate in gates]
+        far = "bottom" if near == "top" else "top"
+        sides = ["top" if gate in ends else near if gate == top_gate else far for gate in gates]
         drain_nets = {unit[0] for unit in units}
         routes = [None] + [("up" if drains_up else "down") if net in drain_nets
                            else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
@@ -195,11 +201,15 @@ class Bias(Block):
         return upper["vsw"] + TRACK / 2
 
     def pmos(self, y_bottom):
-        """The reference and the five outputs in one row, each output spread about the centre.
+        """The reference and the five outputs in two rows, every device centred on the bank.
 
-        Each device is units of two fingers on a shared VDD strip. Half the
-        row runs the devices forwards and back, and the other half mirrors
-        it, so every device's centroid is the row's centre.
+        Each device is units of two fingers on a shared VDD strip, half of
+        its units in each row. Each row runs the devices forwards and back
+        about its own centre, the upper row in the reverse order of the
+        lower, so each device sits at the ends of one row and near the
+        middle of the other. The output tracks lie between the rows. The
+        upper row faces them upside down and sits one strip east, so its
+        output strips fall past the lower row's VDD strips.
         """
         c = self.canvas
         devices = {name: device for name, device in self.devices.items() if device[1] == "sky130_fd_pr__pfet_01v8"}
@@ -207,49 +217,80 @@ class Bias(Block):
         assert len(sizes) == 1, "the PMOS mirror devices differ"
         width, length = sizes.pop()
         assert all(nets[1] == "pref" and nets[2] == "VDD" for nets, _, _ in devices.values())
-        fingers = 4 * math.ceil(width / (4 * PMOS_FINGER))
+
+        # Take the most fingers, in eights, that stay on the grid and in the schematic's bin
+        # Eights give each row an even count of each device's two-finger units, half about each side.
+        counts = [count for count in range(8, int(width / PMOS_BIN) + 1, 8)
+                  if abs(snap(width / count) - width / count) < 1e-9]
+        assert counts, f"no finger of {width} um in eights stays at {PMOS_BIN} um or more on the grid"
+        fingers = max(counts)
         finger = width / fingers
-        units = fingers // 2
+        print(f"layout: PMOS mirror in {fingers} fingers of {finger:g} um a device")
+
+        # Plan each row forwards and back about its centre
         order = [nets[0] for nets, _, _ in devices.values()]
-        half = []
-        for index in range(units // 2):
-            half += order if index % 2 == 0 else order[::-1]
-        plan = half + half[::-1]
-        for net in order:
-            places = [index for index, name in enumerate(plan) if name == net]
-            assert abs(sum(places) / len(places) - (len(plan) - 1) / 2) < 1e-9, f"{net} off the centre"
+        units = fingers // 4
 
-        # Lay the VDD track, the well tap and the row
-        y_vdd = y_bottom + 1.6
-        y_row = y_vdd + 2.6
-        span = gate_row(length).span(len(plan) * 2)
-        x0 = snap((self.trunk_x["pref"] + self.trunk_x["vsw"]) / 2 - span / 2)
-        assert self.trunk_x["pref"] + 2.0 < x0 - 1.5 and x0 + span + 2.0 < self.trunk_x["vsw"], \
-            "the PMOS row no longer fits between the trunks; draw it in two rows"
-        # Contact the long fingers at both ends, pref near on top
-        row = self.row("p", length, x0, y_row, finger, [("VDD", net, "pref", 2) for net in plan],
-                       drains_up=False, top_gate="pref", both_ends=finger >= 5.0)
-        x1 = x0 + row.length
-        tap_y = y_row - 1.8
-        tap_strip(c, "n", x0, x1, tap_y)
-        c.box("nwell", x0 - 1.0, y_row - 2.3, x1 + 1.0, y_row + finger + 1.3)
+        def plan(first):
+            half = []
+            for index in range(units // 2):
+                half += first if index % 2 == 0 else first[::-1]
+            return half + half[::-1]
 
-        # Lay the output tracks, pref nearest the row
-        y = y_row + finger + 2.6
-        upper = {}
+        plans = {"lower": plan(order), "upper": plan(order[::-1])}
+        for rows_plan in plans.values():
+            for net in order:
+                places = [index for index, name in enumerate(rows_plan) if name == net]
+                assert len(places) == units and \
+                    abs(sum(places) / len(places) - (len(rows_plan) - 1) / 2) < 1e-9, f"{net} off the centre"
+
+        # Place the rows between the trunks, the upper one a strip pitch east
+        pitch = Row.REGION + length
+        span = gate_row(length).span(len(plans["lower"]) * 2)
+        x_low = snap((self.trunk_x["pref"] + self.trunk_x["vsw"]) / 2 - (span + pitch) / 2)
+        x_up = x_low + pitch
+        x_end = x_up + span
+        assert self.trunk_x["pref"] + 2.0 < x_low - 1.5 and x_end + 2.0 < self.trunk_x["vsw"], \
+            "the PMOS rows no longer fit between the trunks"
+
+        # Stack the lower VDD track, the lower row, the output tracks, the upper row and its VDD track
+        y_vdd_low = y_bottom + 1.6
+        y_low = y_vdd_low + 2.6
+        y = y_low + finger + 2.6
+        tracks = {}
         for net in ["pref"] + PORTS:
-            upper[net] = self.track(net, y, RAIL + 2.0, self.width - RAIL - 2.0)
+            tracks[net] = self.track(net, y, RAIL + 2.0, self.width - RAIL - 2.0)
             y += STEP
-        self.track("VDD", y_vdd, 0.0, x1 + 1.0)
-        buses = {net: (value - TRACK / 2, value + TRACK / 2) for net, value in dict(upper, VDD=y_vdd).items()}
-        row.route(buses)
-        # Tie the well to the VDD strips
-        for sx, net, route in zip(row.strip_x, row.regions, row.routes):
-            if net == "VDD" and route:
-                c.box("via1", sx - 0.075, tap_y + 0.175, sx + 0.075, tap_y + 0.325)
-        self.collect([row], "pref", x0 - 1.5, upper["pref"])
-        self.pmos_row = row
-        return y - STEP + TRACK / 2
+        y_up = y - STEP + 2.6
+        y_vdd_up = y_up + finger + 2.6
+
+        # Contact the long fingers at both ends, pref near beside the output tracks
+        both = finger >= 5.0
+        lower = self.row("p", length, x_low, y_low, finger, [("VDD", net, "pref", 2) for net in plans["lower"]],
+                         drains_up=False, top_gate="pref", both_ends=both)
+        upper = self.row("p", length, x_up, y_up, finger, [("VDD", net, "pref", 2) for net in plans["upper"]],
+                         drains_up=True, top_gate="pref", both_ends=both, near="bottom")
+
+        # Lay the well and its taps, under the lower row and over the upper row
+        tap_low = y_low - 1.8
+        tap_up = y_up + finger + 1.3
+        tap_strip(c, "n", x_low, x_low + span, tap_low)
+        tap_strip(c, "n", x_up, x_end, tap_up)
+        c.box("nwell", x_low - 1.0, y_low - 2.3, x_end + 1.0, y_up + finger + 2.3)
+
+        # Route both rows to their tracks, tying the taps where the VDD strips cross them
+        self.track("VDD", y_vdd_low, 0.0, x_end + 1.0)
+        self.track("VDD", y_vdd_up, 0.0, x_end + 1.0)
+        for row, y_vdd, tap_y in ((lower, y_vdd_low, tap_low), (upper, y_vdd_up, tap_up)):
+            buses = {net: (value - TRACK / 2, value + TRACK / 2) for net, value in dict(tracks, VDD=y_vdd).items()}
+            row.route(buses)
+            for sx, net, route in zip(row.strip_x, row.regions, row.routes):
+                if net == "VDD" and route:
+                    c.box("via1", sx - 0.075, tap_y + 0.175, sx + 0.075, tap_y + 0.325)
+        self.collect([lower, upper], "pref", x_low - 1.5, tracks["pref"])
+        self.pmos_rows = lower, upper
+        self.pmos_x = (x_low - 1.0, x_end + 1.0)
+        return y_vdd_up + TRACK / 2
 
     def trunks(self, height):
         """Fourth-metal trunks from the capacitors and the output tracks to their ports."""
@@ -265,11 +306,16 @@ class Bias(Block):
                 self.land(x, y)
         c.label("m4", "IREF", self.trunk_x["IREF"], 0.5)
 
-        # Run the outputs to the north edge, west to east in port order
-        x_first = self.column_x["XCpref"] + 6.0
-        step = (self.width - RAIL - 10.0 - x_first) / (len(PORTS) - 1)
-        for index, net in enumerate(PORTS):
-            x = snap(x_first + index * step)
+        # Run the outputs to the north edge beside the upper PMOS row, west to east in port order
+        # Three rise west of the row and two east of it, so no output crosses a device.
+        sides = ((PORTS[:3], self.trunk_x["pref"] + TRUNK_PITCH, self.pmos_x[0] - 2.0),
+                 (PORTS[3:], self.pmos_x[1] + 2.0, self.trunk_x["vsw"] - TRUNK_PITCH))
+        places = []
+        for nets, x0, x1 in sides:
+            step = (x1 - x0) / (len(nets) - 1)
+            assert step >= TRUNK_PITCH, "no room for the output trunks beside the PMOS rows"
+            places += [(net, snap(x0 + index * step)) for index, net in enumerate(nets)]
+        for net, x in places:
             y = max(y for y, x0, x1 in self.tracks[net])
             self.trunk("m4", x, y - TRACK / 2, height)
             self.land(x, y)
