@@ -28,6 +28,7 @@ layout:
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/rf_balun.py
 	$(PYTHON) layout/gm.py
+	$(PYTHON) layout/bias.py
 
 # Render the core's layout for the docs
 plots: layout
