@@ -117,10 +117,18 @@ class Row:
     strip rises ("up") or falls ("down") on second metal to the bus rows. A
     finger whose gate net equals both neighbours is a dummy, tied to them
     above the diffusion.
+
+    A subclass may set BAND to draw each strip's via1 and second metal only
+    over that length at the end toward its route, which keeps the second
+    metal of neighbouring strips apart. The strips of the nets in BARE then
+    also carry first metal only over that band, and local interconnect
+    along the rest.
     """
 
     GATE = 0.15
     REGION = 0.50
+    BAND = None
+    BARE = ()
     # Contact pad offsets beyond the diffusion edge, near and far band
     PAD = {"near": 0.16, "far": 0.72}
     PAD_HEIGHT = 0.33
@@ -144,6 +152,23 @@ class Row:
     def span(cls, fingers):
         """Length of a row of this many working fingers with a dummy at each end."""
         return (fingers + 3) * cls.REGION + (fingers + 2) * cls.GATE
+
+    def band(self, index):
+        """The (y0, y1) of a strip's via1 and second metal.
+
+        An unrouted end strip takes its inner neighbour's band, where the
+        dummy finger's tie joins them.
+        """
+        y, w = self.y, self.width
+        if self.BAND is None:
+            return y, y + w
+        route = self.routes[index]
+        if route is None:
+            inner = 1 if index == 0 else len(self.regions) - 2
+            route = self.routes[inner]
+        if route == "up":
+            return y + w - self.BAND, y + w
+        return y, y + self.BAND
 
     def dummy(self, index):
         net = self.gates[index]
@@ -174,13 +199,15 @@ class Row:
             c.box("nwell", x - 0.2, y - 0.2, x + self.length + 0.2, y + w + 0.2)
 
         # Contact each source and drain strip
-        for sx in self.strip_x:
+        for index, sx in enumerate(self.strip_x):
             c.box("li", sx - 0.085, y, sx + 0.085, y + w)
             c.cuts("licon", sx - 0.085, y + 0.1, sx + 0.085, y + w - 0.1)
-            c.cuts("mcon", sx - 0.085, y + 0.1, sx + 0.085, y + w - 0.1)
-            c.box("m1", sx - 0.13, y, sx + 0.13, y + w)
-            c.cuts("via1", sx - 0.075, y + 0.1, sx + 0.075, y + w - 0.1)
-            c.box("m2", sx - 0.15, y, sx + 0.15, y + w)
+            band = self.band(index)
+            m1 = band if self.regions[index] in self.BARE else (y, y + w)
+            c.cuts("mcon", sx - 0.085, m1[0] + 0.1, sx + 0.085, m1[1] - 0.1)
+            c.box("m1", sx - 0.13, m1[0], sx + 0.13, m1[1])
+            c.cuts("via1", sx - 0.075, band[0] + 0.1, sx + 0.075, band[1] - 0.1)
+            c.box("m2", sx - 0.15, band[0], sx + 0.15, band[1])
 
         # Draw each gate with its contact pads
         # The poly contacts keep 0.235 um from p diffusion (licon.9)
@@ -207,7 +234,9 @@ class Row:
                     c.box("li", min(outer - 0.085, gx), min(y + w, cy - 0.085),
                           max(outer + 0.085, gx), max(y + w, cy + 0.085))
                     left, right = self.strip_x[index], self.strip_x[index + 1]
-                    c.box("m2", left, y + w / 2 - 0.15, right, y + w / 2 + 0.15)
+                    band = self.band(index + 1 if index == 0 else index)
+                    middle = (band[0] + band[1]) / 2
+                    c.box("m2", left, middle - 0.15, right, middle + 0.15)
                     continue
                 c.box("mcon", gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
                 c.box("m1", gx - 0.17, cy - 0.135, gx + 0.17, cy + 0.135)

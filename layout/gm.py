@@ -2,13 +2,18 @@
 
 Draws ip/gm.spice as build/gds/gm.gds and its LEF abstract as
 build/lef/gm.lef. Sizes and unit counts are read from the schematic, so the
-drawing follows it. The Gm units lie in the middle band in two rows of
-islands, the sides alternating in a common centroid, inside a substrate tap
-ring. The gate feed resistors sit to the west, the degeneration resistors to
-the east. The feed caps and bleed resistors fill the north, the gate caps the
-south, both arrays on one VSS plate each. The positive side's tracks lie
-above the centre line and the negative side's below, mirrored, with the
-gates entering from the west and the drains and sources leaving east.
+drawing follows it. The Gm units lie at the east end of the middle band in
+two rows inside a substrate tap ring. Each side's units share one island a
+row, the sides cross-coupled in a common centroid, and every island runs
+source, drain, source and so on, so each drain strip lies between two gates
+and the dummies tie to sources. The degeneration and gate feed resistors sit
+west of the rows, so the drain lanes of x_p and x_n run only across the rows
+to the east edge, and each bleed resistor's trunk lands between the islands.
+The feed caps and bleed resistors fill the north, the gate caps the south,
+both arrays on one VSS plate each. The positive side's gate and source
+tracks lie above the centre line and the negative side's below, mirrored,
+with the gates entering from the west and the drains and sources leaving
+east. The drain lanes swap sides between the islands and leave x_p above.
 """
 
 import os
@@ -20,14 +25,21 @@ from devices import (PITCH, RING, ROOT, STEP, TRACK, UNIT, Block, Row, check_cut
 from lef import write_lef  # noqa: E402
 
 FINGERS = 4             # fingers of a Gm unit
-ISLAND_GAP = 2.0        # between the islands of a row, room for a gate riser
-ROW_GAP = 2.2           # from the centre line to a row's diffusion
+TRUNK_GAP = 4.0         # between the islands of a row, room for a gate riser and a bleed trunk
+BAND = 0.8              # length of a strip's second metal, at the end where it leaves
+# The drain strips carry first metal only over that band, and local interconnect
+# along the rest, which keeps them from coupling to the sources beside them. The
+# local interconnect and diffusion give about 60 ohm per um, so each side's drains
+# see some 15 ohm in series and a strip's far end drops about 13 mV. The
+# capacitance-only extraction does not see either.
+BARE = ("x_p", "x_n")
+ROW_GAP = 2.8           # from the centre line to a row's diffusion, room for three drain lanes
+LANE = 1.2              # from the centre line to each drain lane
+LANE_WIDTH = 0.6        # of a drain lane, narrow for less capacitance, widened where a trunk lands
 RESISTOR_GAP = 2.0      # between neighbouring resistor cells
 CAP_ROWS = 2            # unit rows of each MIM array
 # Keep the outline 2 um beyond the MIM plates, so that they make no pins
 WEST = -2.5
-# The bias trunk meets the gate caps between their first two columns
-X_BIAS = PITCH - (PITCH - UNIT) / 2
 
 
 class Gm(Block):
@@ -35,14 +47,22 @@ class Gm(Block):
     def __init__(self, schematic):
         super().__init__(schematic, "gm")
 
-    def rows(self):
-        """The Gm units, the replica and the dummies as two rows of islands.
+    def extent(self):
+        """Set the east edge from the gate caps, the wider MIM array."""
+        self.gate_columns = -(-len(group(self.devices, r"XCgate\d+")) // CAP_ROWS)
+        self.east = self.gate_columns * PITCH - (PITCH - UNIT) - WEST
+        # The ring's east corners reach the south plate, which ends 0.5 um beyond the units
+        self.ring_east = self.east + WEST + 0.5
 
-        Each island is one unit of FINGERS fingers between two dummy fingers.
-        The upper row runs replica, ABBAAB, dummy and the lower row dummy,
-        BAABBA, dummy, so both sides share one centroid. The lower row is
-        shifted by one strip, so its drain leaders pass between the upper
-        row's.
+    def rows(self):
+        """The Gm units, the replica and a dummy island as two rows at the east edge.
+
+        Each side has one island of half its units in each row. The upper row
+        runs replica, negative, positive and the lower row dummy, positive,
+        negative, so both sides share one centroid. A unit island runs
+        source, drain, source and so on between two dummy fingers tied to its
+        end sources, so every drain strip lies between two gates of its own
+        side. The lower row is shifted by one strip, as the core's quad is.
         """
         positive = group(self.devices, r"XMgm_p\d+")
         negative = group(self.devices, r"XMgm_n\d+")
@@ -54,40 +74,55 @@ class Gm(Block):
         finger = width / FINGERS
         self.finger = finger
         # Row draws the gate length of its class, 0.15 um unless told
-        self.row_class = type("GateRow", (Row,), {"GATE": length})
+        # Keep each strip's second metal to the end where it leaves, away from its neighbours
+        self.row_class = type("GateRow", (Row,), {"GATE": length, "BAND": BAND, "BARE": BARE})
         # Order each unit's nets as drain, source, gate
         def nets(name):
             drain, gate, source = self.devices[name][0][:3]
             return drain, source, gate
         a, b, replica = nets(next(iter(positive))), nets(next(iter(negative))), nets("XMrep")
-        plan = [[replica, a, b, b, a, a, b, None],
-                [None, b, a, a, b, b, a, None]]
-        span = self.row_class.span(FINGERS)
-        self.island_pitch = span + ISLAND_GAP
-        self.x0 = X_BIAS + 5.9
+        fingers = FINGERS * len(positive) // 2
+        plan = [[(replica, FINGERS), (b, fingers), (a, fingers)],
+                [(None, FINGERS), (a, fingers), (b, fingers)]]
+        spans = [self.row_class.span(count) for _, count in plan[0]]
+        shift = Row.REGION + length
+        # End the lower row, the longer by its shift, 1.5 um inside the ring
+        self.x_end = self.ring_east - RING - 1.0
+        self.x0 = self.x_end - shift - sum(spans) - (len(spans) - 1) * TRUNK_GAP
         y_rows = (ROW_GAP, -ROW_GAP - finger)
         self.islands = []
         for index, (units, y) in enumerate(zip(plan, y_rows)):
-            shift = index * (Row.REGION + length)
-            for column, unit in enumerate(units):
-                x = self.x0 + column * self.island_pitch + shift
-                self.islands.append((index, column, unit, self.island(x, y, index, unit)))
+            x = self.x0 + index * shift
+            for column, ((unit, count), span) in enumerate(zip(units, spans)):
+                row = self.island(x, y, index, unit, count)
+                self.islands.append((index, column, unit, row))
+                x += span + TRUNK_GAP
         self.row_top = ROW_GAP + finger
-        self.x_end = self.x0 + (len(plan[0]) - 1) * self.island_pitch + (Row.REGION + length) + span
+        # Land each bleed trunk in the gap west of an upper island, clear of the gate riser
+        # The positive side's trunk lands in the west gap and the negative side's between the islands.
+        gaps = [row.x - 2.4 for index, column, unit, row in self.islands if index == 0 and column > 0]
+        self.x_trunk = {a[0]: gaps[0], b[0]: gaps[1]}
 
-    def island(self, x, y, index, unit):
-        """One unit between dummy fingers, or a dummy island of VSS fingers."""
+    def island(self, x, y, index, unit, fingers):
+        """One island between dummy fingers, or a dummy island of VSS fingers.
+
+        A Gm island starts and ends on a source strip. The replica's island
+        starts and ends on its drain, which is the bias node.
+        """
         near = "top" if index == 0 else "bottom"
         toward, away = ("down", "up") if index == 0 else ("up", "down")
         if unit is None:
-            regions = ["VSS"] * (FINGERS + 3)
-            gates = ["VSS"] * (FINGERS + 2)
-            routes = [None] * len(regions)
+            regions = ["VSS"] * (fingers + 3)
+            gates = ["VSS"] * (fingers + 2)
+            # Only tie_dummy routes these strips, toward the tap strip between the rows
+            routes = [toward] * len(regions)
         else:
             drain, source, gate = unit
-            inner = [drain if i % 2 == 0 else source for i in range(FINGERS + 1)]
-            regions = [drain] + inner + [drain]
-            gates = [drain] + [gate] * FINGERS + [drain]
+            end = drain if unit[2] == drain else source
+            other = source if end == drain else drain
+            inner = [end if i % 2 == 0 else other for i in range(fingers + 1)]
+            regions = [end] + inner + [end]
+            gates = [end] + [gate] * fingers + [end]
             routes = [None] + [toward if net == drain else away for net in inner] + [None]
         sides = [near] * len(gates)
         # Contact every gate at both ends, the fingers being 5 um or more
@@ -97,17 +132,18 @@ class Gm(Block):
     def tracks_and_ring(self):
         """Lay the tracks of both rows, route the strips and gates, and guard them with a ring."""
         c = self.canvas
-        # Lay the middle tracks, drains above and below the centre line
-        self.y = {"x_p": STEP / 2, "x_n": -STEP / 2}
+        # Lay a drain lane above and below the centre line, each row's drains on its own
+        self.lanes = (LANE, -LANE)
         upper = ["s_p", "s_n", "source_rep", "in_n", "in_p"]
         lower = ["s_n", "s_p", None, "in_p", "in_n"]
         y_first = self.row_top + Row.REACH[True] + 0.35 + RING + 1.3
         self.upper = {net: y_first + i * STEP for i, net in enumerate(upper)}
         self.lower = {net: -(y_first + i * STEP) for i, net in enumerate(lower) if net}
-        self.y_ibg = self.y["x_p"]
+        # The bias track lies on the upper lane, west of the Gm islands
+        self.y_ibg = LANE
 
         # Route each island's strips and gate
-        self.stubs = {}
+        self.risers = {}
         for index, column, unit, row in self.islands:
             if unit is None:
                 self.tie_dummy(row, index)
@@ -115,8 +151,13 @@ class Gm(Block):
             drain, source, gate = unit
             tracks = self.upper if index == 0 else self.lower
             buses = {source: tracks[source] if source in tracks else None}
-            buses[drain] = self.y[drain] if drain in self.y else self.y_ibg
+            buses[drain] = self.lanes[index]
             row.route({net: (y - TRACK / 2, y + TRACK / 2) for net, y in buses.items()})
+            # Pad the narrow lane at each drain's via2 pair, which needs a full track's height
+            if drain.startswith("x_"):
+                for sx, net in zip(row.strip_x, row.regions):
+                    if net == drain:
+                        c.box("m3", sx - 0.2, buses[drain] - TRACK / 2, sx + 0.2, buses[drain] + TRACK / 2)
             # Join the near and far gate bars on a second-metal riser left of the island
             x = row.x - 1.0
             ys = self.bars_to([row], gate, x)
@@ -125,14 +166,18 @@ class Gm(Block):
             c.box("m2", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
             near = max(ys) if index == 0 else min(ys)
             self.drop(x, near, tracks[gate] if gate in tracks else self.y_ibg)
-            self.stubs.setdefault((index, gate), []).append(x)
+            self.risers[(index, gate)] = x
+            if gate == drain:
+                self.replica = row
 
-        # Guard the rows with a substrate ring and a tap strip between them
+        # Guard the rows with a substrate ring and a tap strip between the replica and dummy islands
+        # The strip ends with the dummy island, short of the drain lanes, whose edges would couple to it.
         clear = Row.REACH[True] + 0.35
-        self.ring = (self.x0 - 2.5, -self.row_top - clear - RING, self.x_end + 1.5,
+        self.ring = (self.x0 - 2.5, -self.row_top - clear - RING, self.ring_east,
                      self.row_top + clear + RING)
         tap_ring(c, "p", *self.ring, width=RING)
-        tap_strip(c, "p", self.ring[0] + RING, self.ring[2] - RING, -0.25)
+        dummy = next(row for index, column, unit, row in self.islands if unit is None)
+        tap_strip(c, "p", self.ring[0] + RING, dummy.strip_x[-1] + 0.3, -0.25)
 
     def tie_dummy(self, row, index):
         """Tie a dummy island's strips to the tap strip between the rows."""
@@ -145,31 +190,57 @@ class Gm(Block):
             c.box("via1", sx - 0.075, -0.075, sx + 0.075, 0.075)
 
     def draw_tracks(self):
-        """Run each track from its first strip or riser to where it leaves."""
+        """Run each track from its first strip, head or trunk to where it leaves or ends."""
         c = self.canvas
-        first_gm = self.x0 + self.island_pitch - 1.5
-        first_drain = self.x0 + self.island_pitch
-        last_upper = max(x for (index, _), xs in self.stubs.items() for x in xs if index == 0)
-        last_lower = max(x for (index, _), xs in self.stubs.items() for x in xs if index == 1)
-        replica = next(row for index, column, unit, row in self.islands if index == 0 and column == 0)
-        self.track("ibg", self.y_ibg, self.rb_ibg_x - 0.6, replica.strip_x[-2] + 0.4)
+        replica = self.replica
+        sources = [sx for sx, net in zip(replica.strip_x, replica.regions) if net == "source_rep"]
+        self.track("ibg", self.y_ibg, min(self.x_ibg, self.rb_ibg_x) - 0.6, replica.strip_x[-2] + 0.4)
+        self.track("source_rep", self.upper["source_rep"], self.rs_rep_x - 0.6, max(sources) + 0.4)
         east = self.east
-        self.track("x_p", self.y["x_p"], first_drain, east)
-        self.track("x_n", self.y["x_n"], first_drain, east)
-        self.track("s_p", self.upper["s_p"], first_gm, east)
-        self.track("s_n", self.upper["s_n"], first_gm, self.rs_end)
-        self.track("source_rep", self.upper["source_rep"], replica.x - 1.5, self.rs_rep_x + 0.6)
-        self.track("in_n", self.upper["in_n"], self.rb_in_n_x - 0.6, last_upper + 0.6)
-        self.track("in_p", self.upper["in_p"], WEST, last_upper + 0.6)
-        self.track("s_n", self.lower["s_n"], first_gm, east)
-        # Run the lower s_p track as far as the upper s_n one, so both sides carry as much wire
-        self.track("s_p", self.lower["s_p"], first_gm, self.rs_end)
-        self.track("in_p", self.lower["in_p"], self.x_in_p - 0.6, last_lower + 0.6)
-        self.track("in_n", self.lower["in_n"], WEST, last_lower + 0.6)
+        self.drain_tracks()
+        # Run each source net's port copy to the east edge and its other copy across the rows
+        self.track("s_p", self.upper["s_p"], self.rs_start, east)
+        self.track("s_n", self.upper["s_n"], self.rs_start, self.x_end)
+        self.track("s_n", self.lower["s_n"], self.x_s_n - 0.6, east)
+        self.track("s_p", self.lower["s_p"], self.x_s_p - 0.6, self.x_end)
+        # Run each gate track to its own island's riser
+        self.track("in_n", self.upper["in_n"], self.rb_in_n_x - 0.6, self.risers[(0, "in_n")] + 0.6)
+        self.track("in_p", self.upper["in_p"], WEST, self.risers[(0, "in_p")] + 0.6)
+        self.track("in_p", self.lower["in_p"], self.x_in_p - 0.6, self.risers[(1, "in_p")] + 0.6)
+        self.track("in_n", self.lower["in_n"], WEST, self.risers[(1, "in_n")] + 0.6)
         for net, y, x in (("in_p", self.upper["in_p"], WEST + 0.5), ("in_n", self.lower["in_n"], WEST + 0.5),
-                          ("x_p", self.y["x_p"], east - 0.5), ("x_n", self.y["x_n"], east - 0.5),
+                          ("x_p", LANE, east - 0.5), ("x_n", -LANE, east - 0.5),
                           ("s_p", self.upper["s_p"], east - 0.5), ("s_n", self.lower["s_n"], east - 0.5)):
             c.label("m3", net, x, y)
+
+    def drain_tracks(self):
+        """Run the drain lanes and swap them between the islands.
+
+        West of the middle gap the upper lane carries x_n and the lower x_p,
+        east of it the reverse, so no drain leader crosses the other side's
+        lane. The x_n bleed trunk joins its two lanes on fourth metal, and
+        x_p passes under it on the centre line. Both nets run nearly the
+        same lengths, mirrored about the centre line.
+        """
+        c = self.canvas
+        half = LANE_WIDTH / 2
+        west = self.x_trunk["x_p"] - 0.6
+        middle = self.x_trunk["x_n"]
+        xa, xb = middle - 1.5, middle + 1.5
+        lanes = [("x_n", LANE, west, middle + 0.6), ("x_n", -LANE, middle - 0.6, self.east),
+                 ("x_p", -LANE, west, xa + half), ("x_p", 0.0, xa - half, xb + half),
+                 ("x_p", LANE, xb - half, self.east)]
+        for net, y, x0, x1 in lanes:
+            c.box("m3", x0, y - half, x1, y + half)
+            self.tracks.setdefault(net, []).append((y, x0, x1))
+        c.box("m3", xa - half, -LANE, xa + half, 0.0)
+        c.box("m3", xb - half, 0.0, xb + half, LANE)
+        self.landings = {"x_p": [-LANE], "x_n": [LANE, -LANE]}
+        # Widen each lane where its trunk lands, for the via3 enclosure
+        for net, ys in self.landings.items():
+            for y in ys:
+                x = self.x_trunk[net]
+                c.box("m3", x - 0.6, y - 0.4, x + 0.6, y + 0.4)
 
     def trunks(self):
         """Join the two copies of each gate and source net on fourth metal."""
@@ -209,11 +280,25 @@ class Gm(Block):
         x = lower.center().x
         self.canvas.box("m2", x - 0.3, lower.center().y, x + 0.3, upper.center().y)
 
+    def line_width(self, names):
+        """The width of a resistor line as resistor_line places it."""
+        cells = [self.resistor_cells[name] if name else None for name in names]
+        for i, cell in enumerate(cells):
+            if cell is None:
+                cells[i] = cells[i + 1] if i == 0 else cells[i - 1]
+        widths = [self.layout.cell(cell).dbbox().width() for cell in cells]
+        return sum(widths) + (len(widths) - 1) * RESISTOR_GAP
+
     def gate_feed(self):
-        """The gate feed resistors west of the rows, with a dummy at each end."""
+        """The gate feed resistors west of the trunks, with a dummy at each end."""
         c = self.canvas
+        # Lay the source trunks beside the ring and the gate trunks beyond them
+        x_ring = self.ring[0]
+        self.x_s_p, self.x_s_n = x_ring - 2.2, x_ring - 4.2
+        self.x_in_p, self.x_in_n = x_ring - 6.2, x_ring - 8.2
         names = [None, "XRb_p", "XRb_n", None]
-        placed, x_right = self.resistor_line(names, 1.0, self.row_top - 0.2)
+        self.rb_left = self.x_in_n - 2.0 - self.line_width(names)
+        placed, x_right = self.resistor_line(names, self.rb_left, self.row_top - 0.2)
         y_vss = -1.4
         feeds = []
         for name, lower, upper in placed:
@@ -229,14 +314,19 @@ class Gm(Block):
             self.drop(lower.center().x, lower.center().y, self.y_ibg)
             feeds.append((gate, upper.center().x, lower.center().x))
         # Tie the dummies to the ring on a first-metal bar below the heads
-        c.box("m1", placed[0][1].left, y_vss - 0.4, self.ring[0] + RING, y_vss + 0.4)
+        c.box("m1", placed[0][1].left, y_vss - 0.4, x_ring + RING, y_vss + 0.4)
         self.rb_in_n_x = min(x for gate, x, _ in feeds if gate == "in_n")
         self.rb_ibg_x = min(x for _, _, x in feeds)
-        self.x_in_n, self.x_in_p, self.x_ibg = x_right + 5.0, x_right + 7.0, X_BIAS
-        assert self.x_in_p + 1.5 < self.x_ibg < self.ring[0] - 1.5, "gate feed runs into the ring"
+        # The bias trunk meets the gate caps between two columns, west of the gate feed
+        gaps = [k * PITCH - (PITCH - UNIT) / 2 for k in range(1, self.gate_columns)]
+        self.x_ibg = max(x for x in gaps if x < self.rb_left - 1.0)
 
     def degeneration(self):
-        """The Rs units interdigitated, the replica's beside them, a dummy at each end."""
+        """The Rs units interdigitated west of the gate feed, the replica's at the east end.
+
+        A dummy stands at each end. Every lower head is joined on first metal
+        and lifted to the north plate at both ends of the line.
+        """
         c = self.canvas
         positive = list(group(self.devices, r"XRs_p\d+"))
         negative = list(group(self.devices, r"XRs_n\d+"))
@@ -244,13 +334,12 @@ class Gm(Block):
         order = []
         for i in range(0, len(positive), 2):
             order += [positive[i], negative[i], negative[i + 1], positive[i + 1]]
-        names = [None, "XRs_rep"] + order + [None]
-        self.x_s_p, self.x_s_n = self.ring[2] + 2.2, self.ring[2] + 4.2
-        x_left = self.x_s_n + 2.8
-        placed, self.rs_end = self.resistor_line(names, x_left, self.upper["s_p"] - 0.8)
-        # Join every lower head on first metal to the ring
+        names = [None] + order + ["XRs_rep", None]
+        x_lift_east = self.rb_left - 1.9
+        x_left = x_lift_east - 1.5 - self.line_width(names)
+        placed, _ = self.resistor_line(names, x_left, self.upper["s_p"] - 0.8)
         lowers = [lower for name, lower, upper in placed]
-        c.box("m1", self.ring[2] - RING, lowers[0].bottom, lowers[-1].right, lowers[0].top)
+        heads_x = []
         for name, lower, upper in placed:
             if name is None:
                 self.tie_dummy_resistor(lower, upper)
@@ -258,14 +347,18 @@ class Gm(Block):
             net = self.devices[name][0][0]
             self.head_via(upper)
             self.drop(upper.center().x, upper.center().y, self.upper[net])
+            heads_x.append(upper.center().x)
             if name == "XRs_rep":
                 self.rs_rep_x = upper.center().x
-        # Lift the returns to the north plate beside the ring
-        x = self.ring[2] + 6.0
-        y = lowers[0].center().y
-        c.via("m1", "m2", x - 0.4, lowers[0].bottom, x + 0.4, lowers[0].top)
-        c.box("m2", x - 0.4, y, x + 0.4, self.north_band + 0.8)
-        c.via("m2", "m3", x - 0.4, self.north_band - 0.8, x + 0.4, self.north_band + 0.8)
+        self.rs_start = min(heads_x) - 0.6
+        # Join every lower head on first metal and lift the returns to the north plate at both ends
+        x_lifts = (lowers[0].left - 1.5, x_lift_east)
+        y0, y1 = lowers[0].bottom, lowers[0].top
+        c.box("m1", x_lifts[0] - 0.4, y0, x_lifts[1] + 0.4, y1)
+        for x in x_lifts:
+            c.via("m1", "m2", x - 0.4, y0, x + 0.4, y1)
+            c.box("m2", x - 0.4, (y0 + y1) / 2, x + 0.4, self.north_band + 0.8)
+            c.via("m2", "m3", x - 0.4, self.north_band - 0.8, x + 0.4, self.north_band + 0.8)
 
     def ring_to_plates(self):
         """Strap the ring's corners to the VSS plates on second metal."""
@@ -331,21 +424,30 @@ class Gm(Block):
         y_near = self.north_band + 1.2 + 0.5
         width, far, straps = self.array("XCfeed", columns, CAP_ROWS, y_near, north=True)
         c.box("m3", -0.5, self.north_band - 1.05, width + 0.5, far + 0.5)
-        c.box("m3", width + 0.5, self.north_band - 1.05, self.east - 10.0, self.north_band + 1.05)
+        c.box("m3", width + 0.5, self.north_band - 1.05, self.ring[2], self.north_band + 1.05)
         # Join the top plates on fourth metal along the north edge
         y_join = (far + 0.4, far + 1.6)
         for x0, x1, y_far in straps:
             c.box("m4", x0, y_near + 0.2, x1, y_join[1])
 
-        # Place the bleed resistors with a dummy each side, and the feed resistor beyond
-        names = [None, "XRbleed_p", "XRbleed_n", None, "XRfeed"]
-        x_left = width + 0.5 + 3.0
-        lower, upper = heads(self.layout, self.layout.cell(self.resistor_cells["XRbleed_p"]))
+        # Place each bleed resistor over its side's trunk, a dummy outside each, the feed resistor west
+        bleed = self.layout.cell(self.resistor_cells["XRbleed_p"])
+        lower, upper = heads(self.layout, bleed)
+        box = bleed.dbbox()
+        offset = lower.center().x - box.left
         y_top = self.north_band + 2.0 + upper.top - lower.bottom
-        placed, x_right = self.resistor_line(names, x_left, y_top)
+        x_p, x_n = self.x_trunk["x_p"] - offset, self.x_trunk["x_n"] - offset
+        feed_cell = self.layout.cell(self.resistor_cells["XRfeed"])
+        x_dummy = x_p - RESISTOR_GAP - box.width()
+        x_feed = x_dummy - RESISTOR_GAP - feed_cell.dbbox().width()
+        lines = [("XRfeed", x_feed, feed_cell), (None, x_dummy, bleed), ("XRbleed_p", x_p, bleed),
+                 ("XRbleed_n", x_n, bleed), (None, x_n + box.width() + RESISTOR_GAP, bleed)]
+        x_right = lines[-1][1] + box.width()
+        assert x_feed > width + 0.5 + 2.0, "feed resistor runs into the feed caps"
         assert y_top + 2.0 < far and x_right + 2.0 < self.east, "bleed resistors leave the outline"
         feed_top = None
-        for name, lower, upper in placed:
+        for name, x_left, cell in lines:
+            lower, upper, _ = self.place_resistor(cell.name, x_left, y_top)
             if name is None:
                 self.tie_dummy_resistor(lower, upper)
                 self.drop(lower.center().x, lower.center().y, self.north_band)
@@ -353,22 +455,25 @@ class Gm(Block):
             nets = self.devices[name][0]
             x = upper.center().x
             self.head_via(upper)
-            self.head_via(lower)
             if name == "XRfeed":
                 # VDD on the upper head, the feed node on the lower one
+                self.head_via(lower)
                 self.drop(x, upper.center().y, self.half - 1.0)
                 self.stack("m2", "m4", x, lower.center().y)
                 self.trunk("m4", x + 1.0, lower.center().y - 0.6, y_join[1])
                 c.box("m4", x, lower.center().y - 0.6, x + 1.6, lower.center().y + 0.6)
-                feed_top = x + 1.6
                 continue
             # The feed node on the upper head, a drain node on the lower one
             drain = next(net for net in nets[:2] if net.startswith("x_"))
             self.stack("m2", "m4", x, upper.center().y)
             self.trunk("m4", x, upper.center().y, y_join[1])
-            self.stack("m2", "m4", x, lower.center().y)
-            self.trunk("m4", x, lower.center().y, self.y[drain] - 0.6)
-            self.land(x, self.y[drain])
+            feed_top = x + 0.6
+            # Lift the drain head on one small stack, not over its whole width
+            self.stack("m1", "m4", x, lower.center().y)
+            ys = self.landings[drain]
+            self.trunk("m4", x, lower.center().y, min(ys) - 0.4, width=0.8)
+            for y in ys:
+                self.land(x, y)
         c.box("m4", straps[0][0], y_join[0], feed_top, y_join[1])
         c.box("m3", WEST, self.half - 2.0, self.east, self.half)
         c.label("m3", "VDD", self.east / 2, self.half - 1.0)
@@ -376,14 +481,12 @@ class Gm(Block):
     def outline(self):
         """Size the cell from the MIM arrays on either side of the rows.
 
-        The south array is the wider, so it sets the east edge. The north
-        array's plate keeps 1.34 um of its capm from the VDD strip (Magic's
-        capm.11), and the outline is symmetric about the centre line.
+        The north array's plate keeps 1.34 um of its capm from the VDD strip
+        (Magic's capm.11), and the outline is symmetric about the centre
+        line.
         """
         self.north_band = self.upper["in_p"] + 2.2
         self.south_band = -self.north_band
-        self.gate_columns = -(-len(group(self.devices, r"XCgate\d+")) // CAP_ROWS)
-        self.east = self.gate_columns * PITCH - (PITCH - UNIT) - WEST
         far = self.north_band + 1.7 + CAP_ROWS * PITCH - (PITCH - UNIT)
         self.half = far + 1.68 + 2.0
 
@@ -391,6 +494,7 @@ class Gm(Block):
         print("layout: drawing the Gm's resistors with Magic")
         self.draw_resistors()
         print("layout: drawing the Gm rows and their tracks")
+        self.extent()
         self.rows()
         self.tracks_and_ring()
         self.outline()
