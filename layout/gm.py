@@ -24,7 +24,11 @@ from devices import (PITCH, RING, ROOT, STEP, TRACK, UNIT, Block, Row, check_cut
                      group, heads, mim_unit, tap_ring, tap_strip)
 from lef import write_lef  # noqa: E402
 
-FINGERS = 4             # fingers of a Gm unit
+# Draw each Gm unit as two fingers of 20 um
+# Each finger is one transistor of the simulated extraction, so fewer fingers
+# keep the whole-mixer benches fast. Contacted at both ends, the twelve
+# fingers of a side give about 13 ohm of gate resistance.
+FINGERS = 2
 TRUNK_GAP = 4.0         # between the islands of a row, room for a gate riser and a bleed trunk
 BAND = 0.8              # length of a strip's second metal, at the end where it leaves
 # The drain strips carry first metal only over that band, and local interconnect
@@ -450,7 +454,13 @@ class Gm(Block):
             lower, upper, _ = self.place_resistor(cell.name, x_left, y_top)
             if name is None:
                 self.tie_dummy_resistor(lower, upper)
-                self.drop(lower.center().x, lower.center().y, self.north_band)
+                x = lower.center().x
+                corners = [self.ring[0], self.ring[2] - RING]
+                if any(corner - 0.5 < x < corner + RING + 0.5 for corner in corners):
+                    # Meet the ring's corner strap on second metal, whose via2 lies too close for a pair of its own
+                    self.canvas.box("m2", x - 0.15, self.north_band - 0.4, x + 0.15, lower.center().y)
+                else:
+                    self.drop(x, lower.center().y, self.north_band)
                 continue
             nets = self.devices[name][0]
             x = upper.center().x
