@@ -1,15 +1,18 @@
 """Ingmix bias bank layout
 
 Draws ip/bias.spice as build/gds/bias.gds and its LEF abstract as
-build/lef/bias.lef. Sizes and unit counts are read from the schematic, so the
-drawing follows it. The PMOS mirror lies at the top in two rows, with its
-output tracks between them, and the NMOS mirror, the switch replica and its
-resistor below it in a substrate tap ring. The outputs rise beside the upper
-PMOS row to their ports on the north edge. The three MIM capacitors stand in
+build/lef/bias.lef. Sizes are read from the schematic, so the drawing follows
+it. The PMOS mirror lies at the top in one row of five diffusion islands,
+each device in two fingers of half its width with both centred on the row,
+and its output tracks above it. The NMOS mirror, the switch replica and its
+resistor lie below it in a substrate tap ring. The outputs rise from their
+tracks to their ports on the north edge. The three MIM capacitors stand in
 columns at the bottom, over IREF on the south edge. VDD runs along the west
-edge and VSS along the east edge, both on third metal. The script refuses a
-layer below metal 3 under a MIM unit, and a single-cut via2, via3 or via4
-outside one.
+edge and VSS along the east edge, both on third metal. Every finger and
+dummy becomes its own instance in the extraction, so each finger is as wide
+as the kit's model bin of its schematic device and the matching allow. The
+script refuses a layer below metal 3 under a MIM unit, and a single-cut via2,
+via3 or via4 outside one.
 """
 
 import math
@@ -26,9 +29,11 @@ from lef import write_lef  # noqa: E402
 RAIL = 2.0          # width of the VDD and VSS strips
 MIM_SPACE = 1.2     # capm spacing within a column's plate
 PLATE_GAP = 4.0     # capm to capm between plates of different nets, over capm.11's 1.34 um
-# Narrowest W of the kit's pfet_01v8 bin for W 7 to 100 um at L 1 to 2 um,
-# which holds the schematic's 100/1 mirror devices
+# Narrowest W of the kit's pfet_01v8 and nfet_01v8 bins for W 7 to 100 um at
+# L 1 to 2 um, which hold the schematic's 100/1 and 10/1 mirror devices
 PMOS_BIN = 7.0
+NMOS_BIN = 7.0
+ISLAND_GAP = 2.0    # diffusion to diffusion between the PMOS islands, room for a well tap column
 TRUNK_PITCH = 2.4   # fourth-metal trunk pitch
 SWITCH_BIN = 7.0    # narrowest finger of the kit model bin that holds the core's 10 um switch fingers
 PORTS = ["ib_rf", "ib_gm", "ib_lo", "vsw", "ib_buf"]
@@ -70,11 +75,20 @@ class Bias(Block):
     def collect(self, rows, net, x, y_track):
         """Join every gate bar of net at x and drop it onto its track."""
         c = self.canvas
-        ys = self.bars_to(rows, net, x)
+        ys = sorted(set(self.bars_to(rows, net, x)))
         for y in ys:
             c.via("m1", "m2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
         c.box("m2", x - 0.3, min(ys) - 0.3, x + 0.3, max(ys) + 0.3)
         self.drop(x, min(ys) if y_track < min(ys) else max(ys), y_track)
+
+    def tap_column(self, x, y0, y1, width=0.5):
+        """A vertical n-well tap on li only, centred at x, joining the tap strips at y0 and y1."""
+        c = self.canvas
+        c.box("tap", x - width / 2, y0, x + width / 2, y1 + width)
+        c.box("nsdm", x - width / 2 - 0.13, y0 - 0.13, x + width / 2 + 0.13, y1 + width + 0.13)
+        c.box("li", x - width / 2, y0, x + width / 2, y1 + width)
+        # Keep the cuts clear of the strips' own
+        c.cuts("licon", x - width / 2 + 0.06, y0 + width + 0.2, x + width / 2 - 0.06, y1 - 0.2)
 
     def columns(self):
         """Lay out the cell's width: the rails and the three capacitor columns."""
@@ -134,11 +148,12 @@ class Bias(Block):
         # Stack the band from its lower tracks up
         y_rx = y_tracks
         y_vss = y_rx + STEP
-        # Draw each mirror device in two fingers and the replica in fingers of 7 um or more
-        # Fingers of 2.5 um fall in another model bin, which read 1.7 points
-        # more bias error at ss_cold than the schematic's 10 um devices. The
-        # replica stays in the bin of the core's switches, which it copies.
-        mirror_finger = width / 2
+        # Draw each mirror device as one finger and the replica in fingers of 7 um or more
+        # A finger under 7 um falls in another model bin than the schematic's
+        # 10 um devices. The replica stays in the bin of the core's switches,
+        # which it copies.
+        assert width >= NMOS_BIN, f"the NMOS mirror's {width} um lies below the {NMOS_BIN} um bin edge"
+        mirror_finger = width
         replica_fingers = max(1, math.floor(replica["w"] / SWITCH_BIN))
         replica_finger = replica["w"] / replica_fingers
         resistor = self.layout.cell(self.resistor_cells["XRx"])
@@ -150,9 +165,9 @@ class Bias(Block):
         y_row = ring_y0 + RING + clear
         ring_y1 = y_row + tall + clear + RING
 
-        # Draw the mirror A B B A on shared sources, drains at the ends and in the middle
+        # Draw the two mirror devices side by side on a shared source, drains at the ends
         x = RAIL + 6.5
-        units = [("IREF", "VSS", "IREF", 1), ("VSS", "pref", "IREF", 2), ("VSS", "IREF", "IREF", 1)]
+        units = [("IREF", "VSS", "IREF", 1), ("VSS", "pref", "IREF", 1)]
         mirror_row = self.row("n", length, x, y_row, mirror_finger, units, drains_up=True, top_gate="IREF",
                               both_ends=mirror_finger >= 5.0)
         mirror_row.routes = [None] + ["down" if net == "VSS" else "up" for net in mirror_row.regions[1:-1]] + [None]
@@ -201,15 +216,16 @@ class Bias(Block):
         return upper["vsw"] + TRACK / 2
 
     def pmos(self, y_bottom):
-        """The reference and the five outputs in two rows, every device centred on the bank.
+        """The reference and the five outputs in one row of islands, every device centred on the row.
 
-        Each device is units of two fingers on a shared VDD strip, half of
-        its units in each row. Each row runs the devices forwards and back
-        about its own centre, the upper row in the reverse order of the
-        lower, so each device sits at the ends of one row and near the
-        middle of the other. The output tracks lie between the rows. The
-        upper row faces them upside down and sits one strip east, so its
-        output strips fall past the lower row's VDD strips.
+        Each device is two fingers of half its width. A drain strip can be
+        shared only by fingers of its own device, so a device's two fingers
+        either flank its drain or stand alone at the two ends of islands.
+        Only the reference takes the first form, in the middle of the centre
+        island. Each output has one lone finger in each of two mirrored
+        islands, or both at the ends of the centre island, so all six
+        centroids fall on the row's centre. The output tracks lie above the
+        row and the VDD track below it.
         """
         c = self.canvas
         devices = {name: device for name, device in self.devices.items() if device[1] == "sky130_fd_pr__pfet_01v8"}
@@ -217,80 +233,85 @@ class Bias(Block):
         assert len(sizes) == 1, "the PMOS mirror devices differ"
         width, length = sizes.pop()
         assert all(nets[1] == "pref" and nets[2] == "VDD" for nets, _, _ in devices.values())
+        finger = width / 2
+        assert finger >= PMOS_BIN and abs(snap(finger) - finger) < 1e-9, \
+            f"a finger of {finger} um leaves the grid or the {PMOS_BIN} um bin"
+        print(f"layout: PMOS mirror in 2 fingers of {finger:g} um a device")
 
-        # Take the most fingers, in eights, that stay on the grid and in the schematic's bin
-        # Eights give each row an even count of each device's two-finger units, half about each side.
-        counts = [count for count in range(8, int(width / PMOS_BIN) + 1, 8)
-                  if abs(snap(width / count) - width / count) < 1e-9]
-        assert counts, f"no finger of {width} um in eights stays at {PMOS_BIN} um or more on the grid"
-        fingers = max(counts)
-        finger = width / fingers
-        print(f"layout: PMOS mirror in {fingers} fingers of {finger:g} um a device")
+        # Plan the islands west to east, each output's pair mirrored about the centre
+        outputs = [nets[0] for nets, _, _ in devices.values() if nets[0] != "pref"]
+        assert len(outputs) == 5 and "pref" in [nets[0] for nets, _, _ in devices.values()]
+        sides = [outputs[3:5], outputs[1:3]]
+        centre = [(outputs[0], "VDD", "pref", 1), ("VDD", "pref", "pref", 2), ("VDD", outputs[0], "pref", 1)]
+        islands = [[(a, "VDD", "pref", 1), ("VDD", b, "pref", 1)] for a, b in sides]
+        islands = islands + [centre] + [[(b, "VDD", "pref", 1), ("VDD", a, "pref", 1)] for a, b in sides[::-1]]
 
-        # Plan each row forwards and back about its centre
-        order = [nets[0] for nets, _, _ in devices.values()]
-        units = fingers // 4
+        # Place the row between the trunks
+        spans = [gate_row(length).span(sum(unit[3] for unit in units)) for units in islands]
+        total = sum(spans) + ISLAND_GAP * (len(islands) - 1)
+        x_row = snap((self.trunk_x["pref"] + self.trunk_x["vsw"]) / 2 - total / 2)
+        x_end = x_row + total
+        assert self.trunk_x["pref"] + 2.0 < x_row - 2.5 and x_end + 3.5 < self.trunk_x["vsw"], \
+            "the PMOS row no longer fits between the trunks"
 
-        def plan(first):
-            half = []
-            for index in range(units // 2):
-                half += first if index % 2 == 0 else first[::-1]
-            return half + half[::-1]
-
-        plans = {"lower": plan(order), "upper": plan(order[::-1])}
-        for rows_plan in plans.values():
-            for net in order:
-                places = [index for index, name in enumerate(rows_plan) if name == net]
-                assert len(places) == units and \
-                    abs(sum(places) / len(places) - (len(rows_plan) - 1) / 2) < 1e-9, f"{net} off the centre"
-
-        # Place the rows between the trunks, the upper one a strip pitch east
-        pitch = Row.REGION + length
-        span = gate_row(length).span(len(plans["lower"]) * 2)
-        x_low = snap((self.trunk_x["pref"] + self.trunk_x["vsw"]) / 2 - (span + pitch) / 2)
-        x_up = x_low + pitch
-        x_end = x_up + span
-        assert self.trunk_x["pref"] + 2.0 < x_low - 1.5 and x_end + 2.0 < self.trunk_x["vsw"], \
-            "the PMOS rows no longer fit between the trunks"
-
-        # Stack the lower VDD track, the lower row, the output tracks, the upper row and its VDD track
-        y_vdd_low = y_bottom + 1.6
-        y_low = y_vdd_low + 2.6
-        y = y_low + finger + 2.6
+        # Stack the VDD track, the well tap, the row, the upper tap and the output tracks
+        y_vdd = y_bottom + 1.6
+        y_row = y_vdd + 2.6
+        tap_low = y_row - 1.8
+        tap_up = y_row + finger + 1.3
+        y = y_row + finger + 2.6
         tracks = {}
         for net in ["pref"] + PORTS:
             tracks[net] = self.track(net, y, RAIL + 2.0, self.width - RAIL - 2.0)
             y += STEP
-        y_up = y - STEP + 2.6
-        y_vdd_up = y_up + finger + 2.6
 
-        # Contact the long fingers at both ends, pref near beside the output tracks
-        both = finger >= 5.0
-        lower = self.row("p", length, x_low, y_low, finger, [("VDD", net, "pref", 2) for net in plans["lower"]],
-                         drains_up=False, top_gate="pref", both_ends=both)
-        upper = self.row("p", length, x_up, y_up, finger, [("VDD", net, "pref", 2) for net in plans["upper"]],
-                         drains_up=True, top_gate="pref", both_ends=both, near="bottom")
+        # Draw each island, gates contacted at both ends
+        rows, x = [], x_row
+        for units, span in zip(islands, spans):
+            row = self.row("p", length, x, y_row, finger, units, drains_up=True, top_gate="pref",
+                           both_ends=finger >= 5.0)
+            row.routes = [None] + ["down" if net == "VDD" else "up" for net in row.regions[1:-1]] + [None]
+            rows.append(row)
+            x += span + ISLAND_GAP
 
-        # Lay the well and its taps, under the lower row and over the upper row
-        tap_low = y_low - 1.8
-        tap_up = y_up + finger + 1.3
-        tap_strip(c, "n", x_low, x_low + span, tap_low)
-        tap_strip(c, "n", x_up, x_end, tap_up)
-        c.box("nwell", x_low - 1.0, y_low - 2.3, x_end + 1.0, y_up + finger + 2.3)
+        # Check that every device's fingers centre on the row
+        middle = (x_row + x_end) / 2
+        for name, (nets, _, _) in devices.items():
+            places = [gx for row in rows for index, gx in enumerate(row.gate_x)
+                      if not row.dummy(index) and nets[0] in (row.regions[index], row.regions[index + 1])]
+            assert len(places) == 2 and abs(sum(places) / 2 - middle) < 1e-6, f"{name} off the centre"
 
-        # Route both rows to their tracks, tying the taps where the VDD strips cross them
-        self.track("VDD", y_vdd_low, 0.0, x_end + 1.0)
-        self.track("VDD", y_vdd_up, 0.0, x_end + 1.0)
-        for row, y_vdd, tap_y in ((lower, y_vdd_low, tap_low), (upper, y_vdd_up, tap_up)):
-            buses = {net: (value - TRACK / 2, value + TRACK / 2) for net, value in dict(tracks, VDD=y_vdd).items()}
+        # Lay the well and its taps under and over the row, with a column beside each island
+        # The 50 um fingers would leave their middles 25 um from the strips,
+        # over the 15 um that LU.3 allows. The columns carry no first metal,
+        # so the gate bars can cross them.
+        tap_strip(c, "n", x_row, x_end, tap_low)
+        tap_strip(c, "n", x_row, x_end, tap_up)
+        columns = [x_row - ISLAND_GAP / 2] + [row.x + row.length + ISLAND_GAP / 2 for row in rows]
+        for x_column in columns:
+            self.tap_column(x_column, tap_low, tap_up)
+        c.box("nwell", columns[0] - 0.75, tap_low - 0.5, columns[-1] + 0.75, tap_up + 1.0)
+
+        # Route the islands to their tracks, tying the lower tap where each VDD strip crosses it
+        self.track("VDD", y_vdd, 0.0, columns[-1] + 2.0)
+        buses = {net: (value - TRACK / 2, value + TRACK / 2) for net, value in dict(tracks, VDD=y_vdd).items()}
+        for row in rows:
             row.route(buses)
             for sx, net, route in zip(row.strip_x, row.regions, row.routes):
                 if net == "VDD" and route:
-                    c.box("via1", sx - 0.075, tap_y + 0.175, sx + 0.075, tap_y + 0.325)
-        self.collect([lower, upper], "pref", x_low - 1.5, tracks["pref"])
-        self.pmos_rows = lower, upper
-        self.pmos_x = (x_low - 1.0, x_end + 1.0)
-        return y_vdd_up + TRACK / 2
+                    c.box("via1", sx - 0.075, tap_low + 0.175, sx + 0.075, tap_low + 0.325)
+
+        # Tie the upper tap down to the VDD track east of the row
+        x_tie = columns[-1] + 1.5
+        c.box("m1", x_end - 0.5, tap_up, x_tie + 0.45, tap_up + 0.5)
+        c.via("m1", "m2", x_tie - 0.45, tap_up, x_tie + 0.45, tap_up + 0.5)
+        self.drop(x_tie, tap_up + 0.25, y_vdd)
+
+        # Join the gates west of the row and lift them to the pref track
+        self.collect(rows, "pref", columns[0] - 0.9, tracks["pref"])
+        self.pmos_rows = rows
+        self.pmos_x = (columns[0] - 0.75, columns[-1] + 0.75)
+        return tracks[PORTS[-1]] + TRACK / 2
 
     def trunks(self, height):
         """Fourth-metal trunks from the capacitors and the output tracks to their ports."""
@@ -306,8 +327,8 @@ class Bias(Block):
                 self.land(x, y)
         c.label("m4", "IREF", self.trunk_x["IREF"], 0.5)
 
-        # Run the outputs to the north edge beside the upper PMOS row, west to east in port order
-        # Three rise west of the row and two east of it, so no output crosses a device.
+        # Run the outputs from their tracks to the north edge, west to east in port order
+        # Three rise west of the row's span and two east of it, beside the pref and vsw trunks.
         sides = ((PORTS[:3], self.trunk_x["pref"] + TRUNK_PITCH, self.pmos_x[0] - 2.0),
                  (PORTS[3:], self.pmos_x[1] + 2.0, self.trunk_x["vsw"] - TRUNK_PITCH))
         places = []
