@@ -40,6 +40,10 @@ XMcg2 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4
 XMcg3 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMcg4 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XMcg5 drain_p cg_bias RF_IN VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* Hold the CG row's end dummies off
+* Each shares the row's end RF_IN strip, and its gate and outer strip sit on VSS.
+XMcg_dummy1 RF_IN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=1.875 as=3.75 pd=8 ps=16 $ one CG finger, off, sharing half of the end strip on RF_IN
+XMcg_dummy2 RF_IN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=1.875 as=3.75 pd=8 ps=16
 XRload_p VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ about 200 ohm, A_b of 2 at in_p after the high-pass and Gm gate load
 
 * Invert in the CS device

@@ -2,8 +2,11 @@
 
 Draws ip/rf_balun.spice as build/gds/rf_balun.gds and its LEF abstract as
 build/lef/rf_balun.lef. Sizes and unit counts are read from the schematic, so
-the drawing follows it. RF_IN enters on the west edge at the centre line
-through the coupling cap. The RF devices sit in one substrate ring beside it,
+the drawing follows it. Each unit is drawn in a few fingers in its device's
+model bin. Sources take the outer strips, so drain_p, drain_n and the sink's
+drains on RF_IN lie on inner strips alone, and the CG row, whose sources are
+RF_IN, ends on dummies held off on VSS. RF_IN enters on the west edge at the
+centre line through the coupling cap. The RF devices sit in one substrate ring beside it,
 the common-gate side above the centre line and the common-source side below,
 each with its replica. The loads and the high-pass caps follow to the east,
 with in_p above in_n on the east edge. The PMOS mirror row and the replica
@@ -26,52 +29,77 @@ PITCH = 1.2     # MIM unit spacing on a shared plate
 APART = 2.0     # MIM unit spacing between plates of different nets (capm.2b)
 GAP = 2.0       # MIM edge to its tap ring
 WIDE = 5.0      # fingers this wide are contacted at both ends
+# Fingers a unit, few for a short extraction, each in its device's model bin
+CG_FINGERS = 2      # 7.5 um, in the 15 um device's bin
+CS_FINGERS = 4      # 10 um, in the 40 um device's bin
+SINK_FINGERS = 2    # 20 um
+PMOS_FINGERS = 2    # 20 um
 
 
 class Fingers(Row):
     """A Row of fingers of any gate length.
 
-    This belongs in layout/devices.py as a length argument of Row.
+    With tie, the end dummies' gates and outer strips hold that net, so the
+    end strips stay on their own net alone. This belongs in layout/devices.py
+    as length and tie arguments of Row.
     """
 
-    def __init__(self, *arguments, length=0.15, **keywords):
+    def __init__(self, *arguments, length=0.15, tie=None, **keywords):
         self.GATE = length
+        self.tie = tie
         super().__init__(*arguments, **keywords)
+
+    def dummy(self, index):
+        if self.tie and index in (0, len(self.gates) - 1):
+            return True
+        return super().dummy(index)
+
+    def draw(self):
+        super().draw()
+        if not self.tie:
+            return
+        # Take off Row's second-metal tie across each end dummy, which would short its strips
+        shapes = self.canvas.cell.shapes(self.canvas.index["m2"])
+        y_mid = self.y + self.width / 2
+        for index in (0, len(self.gates) - 1):
+            left, right = self.strip_x[index], self.strip_x[index + 1]
+            tie = db.DBox(left, snap(y_mid - 0.15), right, snap(y_mid + 0.15))
+            found = [shape for shape in shapes.each() if shape.dbox == tie]
+            assert len(found) == 1, f"no dummy tie at {tie}"
+            shapes.erase(found[0])
 
 
 class RfBalun(Block):
-
-    PMOS_FINGERS = 4
 
     def __init__(self, schematic):
         super().__init__(schematic, "rf_balun")
 
     # Helpers that belong in layout/devices.py
 
-    def fingers(self, kind, x, y, finger_width, units, drains_up, top_gate, length, routes=None):
+    def fingers(self, kind, x, y, finger_width, units, routes, top_gate, length, tie=None):
         """Block.finger_row for any gate length, contacting wide fingers at both ends.
 
-        routes, if given, sends every strip the same way.
+        Each unit is (end, middle, gate, fingers) and runs end, middle, end and
+        so on, sharing its end strips with its neighbours. routes maps each
+        strip's net to "up" or "down", or sends every strip one way. With tie,
+        the end dummies hold that net, and their outer strips route to it.
         """
         regions, gates = [units[0][0]], []
-        for drain, source, gate, count in units:
-            assert regions[-1] == drain, "neighbouring units must share their strip"
+        for end, middle, gate, count in units:
+            assert regions[-1] == end, "neighbouring units must share their strip"
             for finger in range(count):
-                regions.append(source if finger % 2 == 0 else drain)
+                regions.append(middle if finger % 2 == 0 else end)
                 gates.append(gate)
-        ends = regions[0], regions[-1]
-        regions = [ends[0]] + regions + [ends[1]]
-        gates = [ends[0]] + gates + [ends[1]]
-        sides = ["top" if gate in (top_gate, *ends) else "bottom" for gate in gates]
-        drain_nets = {unit[0] for unit in units}
-        if routes is None:
-            routes = [("up" if drains_up else "down") if net in drain_nets
-                      else ("down" if drains_up else "up") for net in regions[1:-1]]
-        else:
-            routes = [routes] * (len(regions) - 2)
-        routes = [None] + routes + [None]
+        outer = (tie, tie) if tie else (regions[0], regions[-1])
+        regions = [outer[0]] + regions + [outer[1]]
+        gates = [outer[0]] + gates + [outer[1]]
+        sides = ["top" if gate in (top_gate, *outer) else "bottom" for gate in gates]
+        if isinstance(routes, str):
+            routes = {net: routes for net in regions}
+        ends = [routes[tie]] if tie else [None]
+        routes = ends + [routes[net] for net in regions[1:-1]] + ends
         return Fingers(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes,
-                       finger_width >= WIDE, length=length)
+                       finger_width >= WIDE, length=length, tie=tie)
 
     def place_resistor(self, name, x, y, turn=False):
         """Place a resistor with its lower left corner at x, y and return its two heads.
@@ -122,33 +150,45 @@ class RfBalun(Block):
         y_up, y_low = 3.0, -3.0
 
         # Lay the CG replica and the CG row above the centre line
+        # Each CG unit runs RF_IN, drain_p, RF_IN, so drain_p has only inner strips.
         x = x_ring + RING + 1.0
         cg_units = group(self.devices, r"XMcg\d+")
-        cg_fingers = 4
         first = next(iter(cg_units.values()))
-        count, width = self.split("XMcg_rep", first[2]["w"] / cg_fingers)
-        cg_rep = self.fingers("n", x, y_up, width, [("cg_bias", "rep_source", "cg_bias", count)], True,
-                              "cg_bias", self.devices["XMcg_rep"][2]["l"], routes="up")
+        cg_width = first[2]["w"] / CG_FINGERS
+        count, width = self.split("XMcg_rep", cg_width)
+        cg_rep = self.fingers("n", x, y_up, width, [("cg_bias", "rep_source", "cg_bias", count)], "up",
+                              "cg_bias", self.devices["XMcg_rep"][2]["l"])
         x_cg_gate = x + cg_rep.length + 1.0
-        cg = self.fingers("n", x_cg_gate + 1.0, y_up, first[2]["w"] / cg_fingers,
-                          [("drain_p", "RF_IN", "cg_bias", cg_fingers)] * len(cg_units), True,
-                          "cg_bias", first[2]["l"])
+        # Hold the end dummies off on VSS
+        # Magic gives a dummy shorted to its strips the node's whole junction on top of
+        # every finger's share, which would double RF_IN's junction in the extraction.
+        dummies = group(self.devices, r"XMcg_dummy\d+")
+        assert len(dummies) == 2, "the CG row has a dummy at each end"
+        for name, (nets, _, parameters) in dummies.items():
+            assert nets[0] == "RF_IN" and len(set(nets[1:])) == 1, f"{name} is not held off"
+            assert (parameters["w"], parameters["l"]) == (cg_width, first[2]["l"]), f"{name} differs from a CG finger"
+        tie = nets[1]
+        cg = self.fingers("n", x_cg_gate + 1.0, y_up, cg_width,
+                          [("RF_IN", "drain_p", "cg_bias", CG_FINGERS)] * len(cg_units),
+                          {"drain_p": "up", "RF_IN": "down", tie: "up"}, "cg_bias", first[2]["l"], tie=tie)
 
         # Lay the sink row, its two units in common centroid, and the sink replica
+        # The row runs source1, RF_IN, source2, RF_IN, source1, so RF_IN has only inner strips.
         sinks = group(self.devices, r"XMsink\d+")
         assert len(sinks) == 2, "the sink row interleaves two units"
         (drain, gate, one_source, _), _, parameters = sinks["XMsink1"]
         two_source = sinks["XMsink2"][0][2]
-        sink_fingers = 8
-        half = sink_fingers // 2
-        one, two = (drain, one_source, gate, half), (drain, two_source, gate, half)
-        sink = self.fingers("n", cg.x + cg.length + 1.5, y_up, parameters["w"] / sink_fingers,
-                            [one, two, two, one], False, gate, parameters["l"])
+        half = SINK_FINGERS // 2
+        units = [(one_source, drain, gate, half), (drain, two_source, gate, SINK_FINGERS),
+                 (drain, one_source, gate, half)]
+        sink_width = parameters["w"] / SINK_FINGERS
+        sink = self.fingers("n", cg.x + cg.length + 1.5, y_up, sink_width, units,
+                            {drain: "down", one_source: "up", two_source: "up"}, gate, parameters["l"])
         x_sink_gate = sink.x + sink.length + 1.0
-        count, width = self.split("XMsink_rep", parameters["w"] / sink_fingers)
+        count, width = self.split("XMsink_rep", sink_width)
         sink_rep = self.fingers("n", x_sink_gate + 1.0, y_up, width,
-                                [("sink_bias", "sink_rep_source", "sink_bias", count)], True, "sink_bias",
-                                self.devices["XMsink_rep"][2]["l"], routes="up")
+                                [("sink_bias", "sink_rep_source", "sink_bias", count)], "up", "sink_bias",
+                                self.devices["XMsink_rep"][2]["l"])
 
         # Place the degeneration resistors beside the sink replica
         x = sink_rep.x + sink_rep.length + 1.5
@@ -163,23 +203,20 @@ class RfBalun(Block):
                                                            for row in (cg_rep, cg, sink, sink_rep)))
 
         # Lay the CS row and its replica and mirror, tops aligned below the centre line
+        # Each CS unit runs VSS, drain_n, VSS and so on, so the dummies sit on VSS.
         cs_units = group(self.devices, r"XMcs\d+")
         cs_first = next(iter(cs_units.values()))
-        cs_fingers = 8
-        cs_width = cs_first[2]["w"] / cs_fingers
+        cs_width = cs_first[2]["w"] / CS_FINGERS
         self.x_cs_gate = x_ring + RING + 1.0
-        # A unit here runs source, drain, source, so the dummies sit on VSS
         cs = self.fingers("n", self.x_cs_gate + 1.0, y_low - cs_width, cs_width,
-                          [("VSS", "drain_n", "cs_gate", cs_fingers)] * len(cs_units), True,
-                          "cs_gate", cs_first[2]["l"])
+                          [("VSS", "drain_n", "cs_gate", CS_FINGERS)] * len(cs_units),
+                          {"VSS": "up", "drain_n": "down"}, "cs_gate", cs_first[2]["l"])
         rows = []
         x_row = cs.x + cs.length + 1.5
         for name, drain in (("XMref", "ib"), ("XMmir", "pbias")):
             count, width = self.split(name, cs_width)
-            row = self.fingers("n", x_row, y_low - width, width, [("VSS", drain, "ib", count)], True, "ib",
-                               self.devices[name][2]["l"])
-            # A unit here runs source, drain, source, so its "drain" slot holds VSS
-            row.routes = [None] + ["up" if net == "VSS" else "down" for net in row.regions[1:-1]] + [None]
+            row = self.fingers("n", x_row, y_low - width, width, [("VSS", drain, "ib", count)],
+                               {"VSS": "up", drain: "down"}, "ib", self.devices[name][2]["l"])
             rows.append(row)
             x_row += row.length + 1.5
         bottom = min(row.y - row.reach for row in [cs] + rows)
@@ -226,6 +263,9 @@ class RfBalun(Block):
         for west, east, source in degeneration:
             self.lift(west, up[source])
             self.lift(east, up["VSS"])
+
+        # Tap the substrate along the centre line, within 15 um of every finger (LU.2)
+        tap_strip(c, "p", ring[0] + RING, ring[2] - RING, -RING / 2)
 
         # Tie the ring to VSS at its sides and top
         for x_side in (ring[0], ring[2] - RING):
@@ -327,11 +367,17 @@ class RfBalun(Block):
         self.hp_x = x0
 
         # Run each drain into its cap's bottom plate
-        self.track("drain_p", self.upper["drain_p"], self.rf_rows["cg"].x, x0 + 1.0)
-        self.track("drain_n", self.lower["drain_n"], self.rf_rows["cs"].x, x0 + 1.0)
+        for net, y_track, row, y0 in (("drain_p", self.upper["drain_p"], "cg", APART / 2),
+                                      ("drain_n", self.lower["drain_n"], "cs", -APART / 2 - side)):
+            self.track(net, y_track, self.rf_rows[row].x, x0 + 1.0)
+            # Widen the plate's west edge to a track that passes beyond it
+            if y_track + TRACK / 2 > y0 + side:
+                c.box("m3", x0 - 0.2, y0 + side - 1.0, x0 + 1.0, y_track + TRACK / 2)
+            elif y_track - TRACK / 2 < y0:
+                c.box("m3", x0 - 0.2, y_track - TRACK / 2, x0 + 1.0, y0 + 1.0)
 
     def mirror(self):
-        """The PMOS mirror units in one interdigitated row under the VDD strip."""
+        """The PMOS mirror units in one row under the VDD strip, the reference units at its ends."""
         c = self.canvas
         names = ["XMpref1", "XMpcg", "XMpsink", "XMpref2"]
         units = {name: (self.devices[name][0][0], self.devices[name][2]) for name in names}
@@ -339,26 +385,26 @@ class RfBalun(Block):
         width = units["XMpref1"][1]["w"]
         for name, (drain, parameters) in units.items():
             assert parameters["w"] == width and parameters["l"] == length, f"{name} differs from XMpref1"
-        fingers = self.PMOS_FINGERS
-        finger_width = width / fingers
-        half = fingers // 2
-        # Mirror the order about the row's centre
-        order = names + names[::-1]
-        row_units = [("VDD", units[name][0], "pbias", half) for name in order]
+        finger_width = width / PMOS_FINGERS
+        # Each unit runs VDD, drain, VDD, so the outputs' centroids lie one finger either side of pbias's
+        row_units = [("VDD", units[name][0], "pbias", PMOS_FINGERS) for name in names]
         x0 = self.x_loads + 2.5
         y0 = self.upper["pbias"] + 3.2
-        row = self.fingers("p", x0, y0, finger_width, row_units, True, "pbias", length)
+        drains = {units[name][0]: "down" for name in names}
+        row = self.fingers("p", x0, y0, finger_width, row_units, dict(drains, VDD="up"), "pbias", length)
         buses = {net: (y - TRACK / 2, y + TRACK / 2) for net, y in self.upper.items()}
         buses["VDD"] = (self.y_vdd, self.y_vdd + 3.0)
         row.route(buses)
 
-        # Tie the well to VDD above the row
+        # Tie the well to VDD in a ring round the row, its top on first metal
+        # A strip above the row alone lies over 15 um from the fingers' far ends (LU.3).
         tap_y = y0 + finger_width + 1.3
-        tap_strip(c, "n", row.x, row.x + row.length, tap_y)
+        well_ring = (row.x - 1.0, y0 - row.reach - 1.0, row.x + row.length + 1.0, tap_y + RING)
+        tap_ring(c, "n", *well_ring, width=RING, metal=("top",))
         for sx, net, route in zip(row.strip_x, row.regions, row.routes):
             if net == "VDD" and route:
                 c.box("via1", sx - 0.075, tap_y + 0.175, sx + 0.075, tap_y + 0.325)
-        c.box("nwell", row.x - 1.0, y0 - row.reach - 0.5, row.x + row.length + 1.0, tap_y + 1.0)
+        c.box("nwell", well_ring[0] - 0.3, well_ring[1] - 0.3, well_ring[2] + 0.3, well_ring[3] + 0.5)
 
         # Join the gates and reach the pbias track
         x_gate = row.x - 1.2
@@ -381,7 +427,10 @@ class RfBalun(Block):
         # Unrelated third metal keeps 1.34 um from a MIM (capm.11).
         y = self.upper["pbias"]
         x_land = x0 + side + 2.2
-        c.box("m4", x0 + side - 1.0, y - 0.6, x_land + 0.6, y + 0.6)
+        # Leave the plate within its edge, and run down to the track where it lies below
+        y_strap = min(max(y, y0 + 1.0), y0 + side - 1.0)
+        c.box("m4", x0 + side - 1.0, y_strap - 0.6, x_land + 0.6, y_strap + 0.6)
+        c.box("m4", x_land - 0.6, min(y, y_strap) - 0.6, x_land + 0.6, max(y, y_strap) + 0.6)
         self.land(x_land, y)
         self.x_pbias_start = x_land - 0.6
 
@@ -524,7 +573,7 @@ class RfBalun(Block):
         self.coupling_cap()
         self.channel()
         # Put the VDD strip above the PMOS row's well, and the VSS plate's bar below the high-pass ring
-        pmos_finger = self.devices["XMpref1"][2]["w"] / self.PMOS_FINGERS
+        pmos_finger = self.devices["XMpref1"][2]["w"] / PMOS_FINGERS
         self.y_vdd = self.upper["pbias"] + 3.2 + pmos_finger + 2.8
         hp_reach = APART / 2 + self.devices["XChp_p"][2]["w"] + GAP + RING
         assert self.y_vdd > hp_reach + 1.0, "VDD strip over the high-pass ring"
