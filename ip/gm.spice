@@ -39,6 +39,20 @@ XMgm_n3 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=8
 XMgm_n4 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgm_n5 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgm_n6 x_n in_n s_n VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* Hold the island ends off
+* Each island of three Gm units ends on a dummy finger whose gate and outer
+* strip sit on VSS. A dummy shorted to s_p would make the extraction count
+* the node's whole junction twice, which bypasses Rs at RF and took 0.5 dB
+* off the gain step.
+XMgm_dummy_p1 s_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21 $ one 20 um finger, off, at an island end; its inner strip is shared with a Gm finger
+XMgm_dummy_p2 s_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21
+XMgm_dummy_p3 s_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21
+XMgm_dummy_p4 s_p VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21
+XMgm_dummy_n1 s_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21 $ one 20 um finger, off, at an island end; its inner strip is shared with a Gm finger
+XMgm_dummy_n2 s_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21
+XMgm_dummy_n3 s_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21
+XMgm_dummy_n4 s_n VSS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5 as=10 pd=10.5 ps=21
 XRs_p1 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27 $ six in parallel give Rs of 200 ohm
 XRs_p2 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27
 XRs_p3 s_p VSS VSS sky130_fd_pr__res_high_po w=2.85 l=9.27

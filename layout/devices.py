@@ -116,7 +116,12 @@ class Row:
     net has a near bar at one end and a far bar at the other. Each region
     strip rises ("up") or falls ("down") on second metal to the bus rows. A
     finger whose gate net equals both neighbours is a dummy, tied to them
-    above the diffusion.
+    above the diffusion. With tie, the two end fingers are dummies held off
+    by that net, which their gates and outer strips carry, so the inner end
+    strips stay on their own net. Magic gives a dummy shorted to a signal
+    net that net's whole junction again, on top of every finger's share, so
+    a sensitive net's row ends on dummies held off on a rail. Such dummies
+    are devices in LVS, and the schematic lists them.
 
     A subclass may set BAND to draw each strip's via1 and second metal only
     over that length at the end toward its route, which keeps the second
@@ -135,9 +140,10 @@ class Row:
     # How far the gate contacts reach beyond the diffusion, one band or two
     REACH = {False: 0.51, True: 1.07}
 
-    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes, both_ends=False):
+    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes, both_ends=False, tie=None):
         assert len(gates) == len(regions) - 1 == len(sides)
         self.canvas, self.kind = canvas, kind
+        self.tie = tie
         self.x, self.y, self.width = x, y, width
         self.regions, self.gates, self.sides, self.routes = regions, gates, sides, routes
         self.both_ends = both_ends
@@ -171,6 +177,8 @@ class Row:
         return y, y + self.BAND
 
     def dummy(self, index):
+        if self.tie and index in (0, len(self.gates) - 1):
+            return True
         net = self.gates[index]
         return self.regions[index] == net == self.regions[index + 1]
 
@@ -233,6 +241,8 @@ class Row:
                     outer = self.strip_x[0] if index == 0 else self.strip_x[-1]
                     c.box("li", min(outer - 0.085, gx), min(y + w, cy - 0.085),
                           max(outer + 0.085, gx), max(y + w, cy + 0.085))
+                    if self.tie:
+                        continue
                     left, right = self.strip_x[index], self.strip_x[index + 1]
                     band = self.band(index + 1 if index == 0 else index)
                     middle = (band[0] + band[1]) / 2

@@ -64,9 +64,9 @@ class Gm(Block):
         Each side has one island of half its units in each row. The upper row
         runs replica, negative, positive and the lower row dummy, positive,
         negative, so both sides share one centroid. A unit island runs
-        source, drain, source and so on between two dummy fingers tied to its
-        end sources, so every drain strip lies between two gates of its own
-        side. The lower row is shifted by one strip, as the core's quad is.
+        source, drain, source and so on between two dummy fingers held off on
+        VSS, so every drain strip lies between two gates of its own side and
+        the extraction counts each source strip once. The lower row is shifted by one strip, as the core's quad is.
         """
         positive = group(self.devices, r"XMgm_p\d+")
         negative = group(self.devices, r"XMgm_n\d+")
@@ -125,13 +125,16 @@ class Gm(Block):
             end = drain if unit[2] == drain else source
             other = source if end == drain else drain
             inner = [end if i % 2 == 0 else other for i in range(fingers + 1)]
-            regions = [end] + inner + [end]
-            gates = [end] + [gate] * fingers + [end]
+            # Hold a Gm island's end dummies off on VSS, as the schematic's XMgm_dummy instances are
+            tie = None if end == drain else "VSS"
+            outer = tie or end
+            regions = [outer] + inner + [outer]
+            gates = [outer] + [gate] * fingers + [outer]
             routes = [None] + [toward if net == drain else away for net in inner] + [None]
         sides = [near] * len(gates)
         # Contact every gate at both ends, the fingers being 5 um or more
         return self.row_class(self.canvas, "n", x, y, self.finger, regions, gates, sides, routes,
-                              both_ends=True)
+                              both_ends=True, tie=None if unit is None else tie)
 
     def tracks_and_ring(self):
         """Lay the tracks of both rows, route the strips and gates, and guard them with a ring."""
@@ -180,6 +183,14 @@ class Gm(Block):
         self.ring = (self.x0 - 2.5, -self.row_top - clear - RING, self.ring_east,
                      self.row_top + clear + RING)
         tap_ring(c, "p", *self.ring, width=RING)
+        # Tie each held-off dummy's gate, and with it its outer strip, to the ring on local interconnect
+        for index, column, unit, row in self.islands:
+            if not row.tie:
+                continue
+            y_ring = self.ring[3] - RING / 2 if index == 0 else self.ring[1] + RING / 2
+            for gx, dummy in ((row.gate_x[0], 0), (row.gate_x[-1], len(row.gates) - 1)):
+                y0, y1 = row.pad(row.sides[dummy], "near")
+                c.box("li", gx - 0.085, min(y0, y_ring), gx + 0.085, max(y1, y_ring))
         dummy = next(row for index, column, unit, row in self.islands if unit is None)
         tap_strip(c, "p", self.ring[0] + RING, dummy.strip_x[-1] + 0.3, -0.25)
 

@@ -37,36 +37,11 @@ PMOS_FINGERS = 2    # 20 um
 
 
 class Fingers(Row):
-    """A Row of fingers of any gate length.
+    """A Row of fingers of any gate length."""
 
-    With tie, the end dummies' gates and outer strips hold that net, so the
-    end strips stay on their own net alone. This belongs in layout/devices.py
-    as length and tie arguments of Row.
-    """
-
-    def __init__(self, *arguments, length=0.15, tie=None, **keywords):
+    def __init__(self, *arguments, length=0.15, **keywords):
         self.GATE = length
-        self.tie = tie
         super().__init__(*arguments, **keywords)
-
-    def dummy(self, index):
-        if self.tie and index in (0, len(self.gates) - 1):
-            return True
-        return super().dummy(index)
-
-    def draw(self):
-        super().draw()
-        if not self.tie:
-            return
-        # Take off Row's second-metal tie across each end dummy, which would short its strips
-        shapes = self.canvas.cell.shapes(self.canvas.index["m2"])
-        y_mid = self.y + self.width / 2
-        for index in (0, len(self.gates) - 1):
-            left, right = self.strip_x[index], self.strip_x[index + 1]
-            tie = db.DBox(left, snap(y_mid - 0.15), right, snap(y_mid + 0.15))
-            found = [shape for shape in shapes.each() if shape.dbox == tie]
-            assert len(found) == 1, f"no dummy tie at {tie}"
-            shapes.erase(found[0])
 
 
 class RfBalun(Block):
