@@ -13,7 +13,7 @@ PYTHON ?= python3
 
 all: test
 
-# Run the unit tests and the model's testbench, draw the core, then every
+# Run the unit tests and the model's testbench, draw the blocks, then every
 # sign-off check
 test: unit model-test layout signoff
 
@@ -30,16 +30,21 @@ layout:
 	$(PYTHON) layout/gm.py
 	$(PYTHON) layout/bias.py
 
-# Render the core's layout for the docs
+# Render the drawn blocks for the docs
 plots: layout
 	@echo "make: plotting the layout"
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_layout.png --size 700
 	$(PYTHON) layout/plot.py build/gds/core.gds doc/core_devices.png --size 700 --box -50 -148 50 -6
+	for block in rf_balun gm bias; do \
+	  $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png --size 500 || exit 1; \
+	done
 
-# Sign off the drawn core, then the whole mixer on its extraction
+# Sign off each drawn block alone, then the whole mixer on their extractions
 signoff: layout
-	@echo "make: signoff run signoff/core.toml"
-	signoff run signoff/core.toml
+	@for block in core rf_balun gm bias; do \
+	  echo "make: signoff run signoff/$$block.toml"; \
+	  signoff run signoff/$$block.toml || exit 1; \
+	done
 	@echo "make: signoff run $(CONFIG)"
 	signoff run $(CONFIG)
 

@@ -92,3 +92,25 @@ def test_one_end_gives_each_net_one_bar():
     licon = db.Region(c.cell.begin_shapes_rec(c.index["licon"]))
     poly = db.Region(c.cell.begin_shapes_rec(c.index["poly"]))
     assert licon.interacting(poly).count() == 4 + 2
+
+
+def tied_row(tie):
+    c = canvas()
+    # Rail, dummy, s, four fingers of g, s, dummy, rail
+    regions = ["VSS", "s", "d", "s", "d", "s", "VSS"] if tie else ["s", "s", "d", "s", "d", "s", "s"]
+    gates = ["VSS"] + ["g"] * 4 + ["VSS"] if tie else ["s"] + ["g"] * 4 + ["s"]
+    routes = [None, "up", "down", "up", "down", "up", None]
+    return c, Row(c, "n", 0.0, 0.0, 5.0, regions, gates, ["top"] * 6, routes, tie=tie)
+
+
+def test_held_off_dummies_keep_their_strips_apart():
+    for tie in (None, "VSS"):
+        c, row = tied_row(tie)
+        assert row.dummy(0) and row.dummy(len(row.gates) - 1)
+        assert [net for side, band, net, *_ in row.bars()] == ["g"]
+        # A shorted dummy joins its two strips on second metal, a held-off one does not
+        m2 = db.Region(c.cell.begin_shapes_rec(c.index["m2"])).merged()
+        joined = m2.interacting(db.Region(db.DBox(row.strip_x[0] - 0.01, 0, row.strip_x[0] + 0.01, 5.0)
+                                          .to_itype(c.layout.dbu)))
+        spans = joined.bbox().to_dtype(c.layout.dbu)
+        assert (spans.right > row.strip_x[1]) == (tie is None)
