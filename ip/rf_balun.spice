@@ -47,7 +47,8 @@ XMcg_dummy2 RF_IN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 ad=1.875 as=3
 XRload_p VDD drain_p VSS sky130_fd_pr__res_high_po w=5.73 l=2.24 $ about 200 ohm, A_b of 2 at in_p after the high-pass and Gm gate load
 
 * Invert in the CS device
-XCcouple cs_gate RF_IN sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, large against the CS input
+XCcouple1 cs_gate RF_IN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit, two give 2 pF, large against the CS input
+XCcouple2 cs_gate RF_IN sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ unit of XCcouple1
 XRbias_cs ib cs_gate VSS sky130_fd_pr__res_high_po w=0.69 l=42.89 $ about 20 kOhm, no load on the input
 XMcs1 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units give gm near 27 mS at 3 mA, less noise than at 2 mA
 XMcs2 drain_n cs_gate VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -6,8 +6,9 @@ the drawing follows it. Each unit is drawn in a few fingers in its device's
 model bin. Sources take the outer strips, so drain_p, drain_n and the sink's
 drains on RF_IN lie on inner strips alone, and the CG row, whose sources are
 RF_IN, ends on dummies held off on VSS. RF_IN enters on the west edge at the
-centre line through the coupling cap. The RF devices sit in one substrate ring beside it,
-the common-gate side above the centre line and the common-source side below,
+centre line through the coupling cap's units, which lie in a row on one
+bottom plate. The RF devices sit in one substrate ring beside them, the
+common-gate side above the centre line and the common-source side below,
 each with its replica. The loads and the high-pass caps follow to the east,
 with in_p above in_n on the east edge. The PMOS mirror row and the replica
 resistors lie above the devices under the VDD strip on the north edge, and
@@ -253,13 +254,28 @@ class RfBalun(Block):
         """Track bands by net, for Row.route."""
         return {net: (y - TRACK / 2, y + TRACK / 2) for net, y in table.items()}
 
+    def coupling_units(self):
+        """The XCcouple units, their side and the span of their row along x."""
+        units = group(self.devices, r"XCcouple\d+")
+        assert units, "the schematic has no XCcouple units"
+        nets, _, parameters = next(iter(units.values()))
+        side = parameters["w"]
+        for name, (unit_nets, _, unit_parameters) in units.items():
+            assert unit_nets == nets, f"{name} differs in its nets from the first unit"
+            assert unit_parameters["w"] == unit_parameters["l"] == side, f"{name} differs in size from the first unit"
+        return units, nets, side, len(units) * side + (len(units) - 1) * PITCH
+
     def coupling_cap(self):
-        """XCcouple on the west edge, its bottom plate RF_IN, in its own substrate ring."""
+        """The XCcouple units in a row on the west edge, on one RF_IN plate, in their own substrate ring."""
         c = self.canvas
-        side = self.devices["XCcouple"][2]["w"]
+        units, nets, side, span = self.coupling_units()
+        assert nets == ["cs_gate", "RF_IN"], "the coupling units' plates are not cs_gate over RF_IN"
         x0, y0 = 4.0, -side / 2
-        mim_unit(c, x0, y0, side, plate=True)
-        ring = (x0 - GAP - RING, y0 - GAP - RING, x0 + side + GAP + RING, y0 + side + GAP + RING)
+        # Share one bottom plate, so RF_IN joins the units without a wire
+        for index in range(len(units)):
+            mim_unit(c, x0 + index * (side + PITCH), y0, side, plate=False)
+        c.box("m3", x0 - 0.2, y0 - 0.2, x0 + span + 0.2, y0 + side + 0.2)
+        ring = (x0 - GAP - RING, y0 - GAP - RING, x0 + span + GAP + RING, y0 + side + GAP + RING)
         tap_ring(c, "p", *ring, width=RING)
         self.couple_ring = ring
 
@@ -267,15 +283,18 @@ class RfBalun(Block):
         c.box("m3", 0.0, -0.6, x0, 0.6)
         c.label("m3", "RF_IN", 0.5, 0.0)
         sink = self.rf_rows["sink"]
-        self.track("RF_IN", self.y_rf_in, x0 + side, sink.x + sink.length)
+        self.track("RF_IN", self.y_rf_in, x0 + span, sink.x + sink.length)
 
         # Tie the ring to the lower VSS track
         x_side = ring[2] - RING
         c.via("m1", "m3", x_side, self.y_vss_low - 0.6, x_side + RING, self.y_vss_low + 0.6)
 
-        # Reach the CS gates on fourth metal
+        # Bridge the top plates, and reach the CS gates on fourth metal
         y = -5.5
-        c.box("m4", x0 + side - 3.0, y - 0.6, self.x_cs_gate + 0.6, y + 0.6)
+        for index in range(len(units) - 1):
+            x_edge = x0 + index * (side + PITCH) + side
+            c.box("m4", x_edge - 0.4, y - 1.5, x_edge + PITCH + 0.4, y + 1.5)
+        c.box("m4", x0 + span - 3.0, y - 0.6, self.x_cs_gate + 0.6, y + 0.6)
         self.stack("m2", "m4", self.x_cs_gate, y)
 
     def loads(self):
@@ -542,8 +561,8 @@ class RfBalun(Block):
     def build(self):
         print("layout: drawing rf_balun")
         self.draw_resistors()
-        side = self.devices["XCcouple"][2]["w"]
-        self.x_rf = 4.0 + side + GAP + RING + 2.0
+        span = self.coupling_units()[3]
+        self.x_rf = 4.0 + span + GAP + RING + 2.0
         self.rf_devices()
         self.coupling_cap()
         self.channel()
