@@ -262,7 +262,7 @@ class RfBalun(Block):
         side = parameters["w"]
         for name, (unit_nets, _, unit_parameters) in units.items():
             assert unit_nets == nets, f"{name} differs in its nets from the first unit"
-            assert unit_parameters["w"] == unit_parameters["l"] == side, f"{name} differs in size from the first unit"
+            assert unit_parameters["w"] == unit_parameters["l"] == side, f"{name} differs in size from the first"
         return units, nets, side, len(units) * side + (len(units) - 1) * PITCH
 
     def coupling_cap(self):
@@ -313,7 +313,10 @@ class RfBalun(Block):
         for name in names:
             placed[name].sort(key=lambda head: head.bottom)
         right = x0 + 4 * width + 3 * 1.5
-        ring = (self.x_loads, -4.9, right + 1.5, 4.9)
+        # Clear the tallest resistor by 1.5 um, so a longer load never runs under the ring
+        cells = [self.layout.cell(self.resistor_cells[name]) for name in ("XRload_p", "XRload_n")]
+        half = max(cell.dbbox().height() for cell in cells) / 2 + 1.5
+        ring = (self.x_loads, -half, right + 1.5, half)
         tap_ring(c, "p", *ring, width=RING)
         self.loads_ring = ring
 
@@ -338,7 +341,9 @@ class RfBalun(Block):
         # Join the lower heads to VDD
         for head in (lower_p, lower_n):
             c.via("m1", "m3", head.left, head.bottom, head.right, head.top)
-        c.box("m3", lower_p.left, lower_p.bottom, lower_n.right, lower_p.top)
+        # Span both heads, which lie at different heights when the loads' lengths differ
+        c.box("m3", lower_p.left, min(lower_p.bottom, lower_n.bottom),
+              lower_n.right, max(lower_p.top, lower_n.top))
         self.x_vdd = x_p
         self.trunk("m4", x_p, lower_p.bottom, self.y_vdd + 1.5, width=2.0)
         self.landing(x_p, lower_p.center().y, 2.0, lower_p.height())
