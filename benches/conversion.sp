@@ -36,10 +36,10 @@ option numdgt=9
 save rf_in if_p if_n xdut.lo_p xdut.lo_n
 
 * Run the high range
-* 150 ns of settling reads the gain within 0.01 dB and the LO feedthrough
-* within 0.15 dB of a 10 ps step with 350 ns of settling (design log,
-* release five part two).
-tran 20p 400n 150n
+* A 25 ps step with 150 ns of settling reads the gain within 0.02 dB and
+* the LO feedthrough within 0.15 dB of a 10 ps step with 350 ns of settling
+* (design log, release five part two).
+tran 25p 400n 150n
 linearize rf_in if_p if_n xdut.lo_p xdut.lo_n
 let rf = v(rf_in)
 let ifd = v(if_p) - v(if_n)
@@ -49,7 +49,7 @@ wrdata conversion_high.txt rf ifd lod
 * Run the low range
 alterparam high=0
 reset
-tran 20p 400n 150n
+tran 25p 400n 150n
 linearize rf_in if_p if_n xdut.lo_p xdut.lo_n
 let rf = v(rf_in)
 let ifd = v(if_p) - v(if_n)

@@ -30,7 +30,7 @@ set num_threads=1
 save vvdd#branch
 
 * Average over 222 whole LO periods after 100 ns of settling
-tran 20p 350n 100n
+tran 25p 350n 100n
 meas tran idd_avg avg vvdd#branch from=100n to=350n
 if idd_avg > 0
   echo "current: supply current has the wrong sign"

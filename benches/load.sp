@@ -88,7 +88,7 @@ wrdata load_switched_low.txt zside
 alterparam hold=0
 alterparam high=1
 reset
-tran 20p 400n 150n 20p
+tran 25p 400n 150n 25p
 linearize xdut.out_p xdut.out_n xdut.lo_p xdut.lo_n vsense_p#branch vsense_n#branch
 let vdiff = v(xdut.out_p) - v(xdut.out_n)
 let itest = vsense_p#branch + vsense_n#branch
@@ -100,7 +100,7 @@ wrdata load_running_high.txt vdiff itest
 * Run the LO in the low range
 alterparam high=0
 reset
-tran 20p 400n 150n 20p
+tran 25p 400n 150n 25p
 linearize xdut.out_p xdut.out_n vsense_p#branch vsense_n#branch
 let vdiff = v(xdut.out_p) - v(xdut.out_n)
 let itest = vsense_p#branch + vsense_n#branch

@@ -87,7 +87,7 @@ option numdgt=9
 save rf_in if_p if_n xdut.lo_p xdut.lo_n
 
 * Measure the conversion gain
-tran 20p 500n 250n
+tran 25p 500n 250n
 linearize rf_in if_p if_n xdut.lo_p xdut.lo_n
 let rf = v(rf_in)
 let ifd = v(if_p) - v(if_n)

@@ -34,7 +34,7 @@ option numdgt=9
 save vdd if_p if_n
 
 * Run the high range
-tran 20p 500n 250n
+tran 25p 500n 250n
 linearize vdd if_p if_n
 let supply = v(vdd)
 let ifd = v(if_p) - v(if_n)
@@ -43,7 +43,7 @@ wrdata supply_high.txt supply ifd
 * Run the low range
 alterparam high=0
 reset
-tran 20p 500n 250n
+tran 25p 500n 250n
 linearize vdd if_p if_n
 let supply = v(vdd)
 let ifd = v(if_p) - v(if_n)

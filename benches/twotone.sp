@@ -41,7 +41,7 @@ save rf_source if_p if_n
 * Run both tones
 * The IM3 products still move by 0.1 dB after 250 ns, so this bench keeps
 * 350 ns of settling where the others take 250 ns.
-tran 20p 600n 350n
+tran 25p 600n 350n
 linearize rf_source if_p if_n
 let src = v(rf_source)
 let ifd = v(if_p) - v(if_n)

@@ -49,7 +49,7 @@ option numdgt=9
 save vdd rf_source rf_in if_p if_n
 
 * Run the high range
-tran 10p 1625n 100n 20p
+tran 10p 1625n 100n 25p
 linearize vdd rf_source rf_in if_p if_n
 let supply = v(vdd)
 let source = v(rf_source)
@@ -61,7 +61,7 @@ wrdata chain_1.txt supply source rf ifd ifc
 * Run the low range
 alterparam high=0
 reset
-tran 10p 1625n 100n 20p
+tran 10p 1625n 100n 25p
 linearize vdd rf_source rf_in if_p if_n
 let supply = v(vdd)
 let source = v(rf_source)

@@ -41,7 +41,7 @@ option numdgt=9
 save lo_in in_p in_n out_p out_n
 
 * Switch the quad for one window
-tran 10p 400n 150n 20p
+tran 10p 400n 150n 25p
 linearize lo_in in_p in_n out_p out_n
 let lo = v(lo_in)
 let gate = v(in_p) - v(in_n)
