@@ -39,7 +39,7 @@ The high range's IIP3, the input 1 dB compression points and the supply current 
 
 ## Real-number model
 
-model/ingmix.sv is a real-number SystemVerilog model of Ingmix for Icarus Verilog (`iverilog -g2012`), for the tuner's chip simulations. It carries the gain of each range, a third-order term with its compression curve, the supply-to-output coefficient and the IF response, and reads every figure from a parameter file named by `+ingmix_params=PATH`. The model bench of signoff/ingmix.toml (model/characterise.py) writes that file at each corner from block runs on the core's extraction, runs the model on the conversion stimulus and compares it with a whole-chain transient of its own. doc/datasheet.md describes the model's pins, its equations and its limits.
+model/ingmix.sv is a real-number SystemVerilog model of Ingmix for Icarus Verilog (`iverilog -g2012`), for the tuner's chip simulations. It carries the gain of each range, a third-order term with its compression curve, the supply-to-output coefficient and the IF response, and reads every figure from a parameter file named by `+ingmix_params=PATH`. The model bench of signoff/ingmix.toml (model/characterise.py) writes that file at each corner from block runs on the drawn blocks' extractions, runs the model on the conversion stimulus and compares it with a whole-chain transient of its own. doc/datasheet.md describes the model's pins, its equations and its limits.
 
 ## Use
 
@@ -49,7 +49,7 @@ Run the conversion bench at the typical corner, which prints the gain in both ra
 make conversion
 ```
 
-Run the tests (the unit tests of the measurement and the model, the model's testbench, the core's drawing, then both sign-off configurations):
+Run the tests (the unit tests of the measurement, the model and the layout helpers, the model's testbench, the drawing of the four drawn blocks, then every sign-off configuration):
 
 ```
 make test
@@ -70,11 +70,22 @@ make test
 
 ## Tools
 
-The project needs ngspice, Magic and Netgen, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, python3 with numpy, pytest and the klayout package (and matplotlib for `make datasheet`), and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/core.toml` judges the drawn core's DRC, LVS and its own row. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits on the core's extraction and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
+The project needs ngspice, Magic and Netgen, Icarus Verilog, the sky130A kit under `$PDK_ROOT`, python3 with numpy, pytest and the klayout package (and matplotlib for `make datasheet`), and `signoff`, the project's sign-off command, which must be on the PATH. `signoff run signoff/core.toml`, `signoff/rf_balun.toml`, `signoff/gm.toml` and `signoff/bias.toml` each judge one drawn block's DRC, LVS, extraction and its own row, and the last three its LEF abstract. `signoff run signoff/ingmix.toml` runs every bench at every corner of the locked limits on the drawn blocks' extractions and judges each row. Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that every failure is listed in signoff/pending, which CI prints.
 
-## Drawn core
+## Drawn blocks
 
-layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with klayout.db, and takes each resistor from Magic's kit generator. `make layout` runs it, and every sign-off target runs it first. The GDS is never committed. The core is 70,855 um2 (0.07 mm2), most of it MIM. The two sides' 10 Cex units a side share one array of two rows on top, each column holding one unit of each side in a pattern that mirrors about the centre line, so both sides share one centroid. Each side's 16 Csh units sit in an array of their own beside the devices. The quad is cross-coupled in two rows. Each load instance is drawn as four fingers of 2.4 um, and the two sides' instances alternate four fingers at a time along two rows, one row the mirror of the other. The out_p and out_n tracks run one above the other, so only their trunks mirror. The bleed resistors stand outside the load resistors, one on each side. The degeneration switch and the shunt switch are drawn as five fingers each, so each end of a row, with its dummy, sits on a different side of the switch. No device or lower metal lies under a MIM unit. doc/core_layout.png shows it, drawn by `make plots` (layout/plot.py).
+Four of the six blocks are drawn: the core, the RF balun, the Gm and the bias bank. Each has a short klayout.db script under layout/ that reads every size and unit count from its schematic, so a slip typed in a schematic reaches its drawing. The scripts share the device helpers of layout/devices.py and take each resistor from Magic's kit generator. `make layout` runs them into build/gds/, with a LEF abstract of the RF balun, the Gm and the bias bank in build/lef/ (layout/lef.py), and every sign-off target runs it first. No GDS or LEF is committed. The LO balun and the IF buffer are still schematics.
+
+| Block | Script | Size | Area |
+|---|---|---|---|
+| core | layout/core.py | 339.5 by 208.7 um | 70,855 um2 |
+| RF balun | layout/rf_balun.py | 180 by 132.1 um | 23,785 um2 |
+| Gm | layout/gm.py | 253.4 by 202.4 um | 51,288 um2 |
+| bias bank | layout/bias.py | 79.8 by 143.1 um | 11,423 um2 |
+
+In the core, the two sides' 10 Cex units a side share one array of two rows on top, each column holding one unit of each side in a pattern that mirrors about the centre line, so both sides share one centroid. Each side's 16 Csh units sit in an array of their own beside the devices. The quad is cross-coupled in two rows. Each load instance is drawn as four fingers of 2.4 um, and the two sides' instances alternate four fingers at a time along two rows, one row the mirror of the other. The degeneration switch and the shunt switch are drawn as five fingers each, so each end of a row, with its dummy, sits on a different side of the switch.
+
+The Gm's twelve units stand in two rows at its east edge, next to the core, one island of three units a side in each row, cross-coupled as the quad is. Each island runs source, drain, source, so the quad's source nodes x_p and x_n carry only shared inner drain strips. The RF balun's common-gate, common-source and sink rows sit in one substrate ring, with each replica beside its device. The bias bank's six PMOS mirror devices stand in one common-centroid row. Every block keeps its devices and lower metal out from under its MIM units, uses two cuts or more on every via of a DC path, contacts fingers of 5 um or more at both ends, and guards its RF devices and signal MIM arrays with substrate tap rings. The RF balun, Gm and bias bank have their ports on their edges, facing the blocks that they join. The core's ports still sit inside it, as signoff/pending says. `make plots` draws doc/core_layout.png and the three new blocks' pictures with layout/plot.py.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -83,11 +94,11 @@ layout/core.py draws the whole of ip/core.spice into build/gds/core.gds with kla
 | Folder | Holds |
 |---|---|
 | ip/ | one hand-written subcircuit a block, and ingmix.spice that wires them |
-| layout/ | the core's layout script, its device helpers and the plot script |
+| layout/ | one layout script a drawn block, the device helpers, the LEF writer and the plot script |
 | benches/ | the sign-off decks, and blocks/ with each block's own bench |
 | measure/ | the spectrum measurement and noise estimate that the decks' post scripts run |
 | model/ | the real-number model, its testbench and sweep runner, and the model bench's characterisation with its decks |
-| signoff/ | core.toml, ingmix.toml, the locked limits and the pending list |
+| signoff/ | one configuration a drawn block, corners.toml that they include, ingmix.toml, the locked limits and the pending list |
 | crossings/ | the configuration of the corners that the locked three miss, for `make crossings` |
 | tests/ | unit tests, cases/ (own inputs) and faults/ (planted faults) |
-| doc/ | the datasheet with its plots and their script, the design review, the design log and the layout picture |
+| doc/ | the datasheet with its plots and their script, the design review, the design log and the layout pictures |

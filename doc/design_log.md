@@ -598,3 +598,91 @@ The input 1 dB compression points were rerun on this design (`signoff sim signof
 ### CI of release five
 
 CI ran on a clean clone of commit 90a31d3, the design with the mended margins, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 147 passed and model-test passed its 21 checks. signoff/core.toml ended in SIGNOFF PASS and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. `make test` took 1137 s of wall time, and the shell counted 88 min 11 s of user and 24 s of system CPU time, 1.48 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 45 minutes. The README's results come from this run. Earlier CI runs of this release, on commit 54564de (the wider loads and the LO second pair) and on commit e703509 (the margins still short), took 1215 s and 1.54 CPU-hours, and 1402 s and 1.86 CPU-hours. A second CI run, of commit fa7fdd6 (the same design, with two sentences of this log corrected), exited 0 with the same values to the last digit in spec/values.csv. It took 1465 s of wall time and 115 min 43 s of user and 33 s of system CPU time, 1.94 CPU-hours. The sum varies from one CI run to the next on this machine, as the CPU time record says, so the margin to 2.0 CPU-hours is read from the largest, 1.94, and it is thin. On 2 cores that sum needs about an hour, within CI's 120 minutes.
+
+## Release five, part two: the RF balun, Gm and bias drawn
+
+The RF balun, the Gm and the bias bank are drawn by layout/rf_balun.py, layout/gm.py and layout/bias.py, which share layout/devices.py with the core's script and read every size and unit count from their schematics. `make layout` runs all four scripts and writes a LEF abstract of each new block with layout/lef.py. Each block is signed off alone by its own configuration (signoff/rf_balun.toml, gm.toml and bias.toml, which include the corners of signoff/corners.toml), and each has its layout key in signoff/ingmix.toml, so every bench simulates the four extractions. Each drawn block lost its estimated wire loads.
+
+### The three blocks and their rows
+
+Each configuration gives DRC zero in both decks, LVS matched, its extraction and its LEF, and one row on the block alone. The figures come from `signoff run signoff/BLOCK.toml` on commit c5ed43a (extracted layout).
+
+| Block | Size | Transistors extracted | Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| RF balun | 180 by 132.1 um, 23,785 um2 | 58 | S11 at 932 MHz with its 0.3 pF pad and the Gm gate load | -14.93 dB | -15.10 dB | -14.85 dB | at most -12 dB |
+| Gm | 253.4 by 202.4 um, 51,288 um2 | 40 | differential transconductance at 932 MHz into the quad's sources, high range | 4.56 mS | 4.60 mS | 4.58 mS | at least 3.84 mS |
+| bias bank | 79.8 by 143.1 um, 11,423 um2 | 29 | worst deviation of the four block currents from 100 uA | 3.05 % | 7.19 % | 0.74 % | at most 10 % |
+
+The balun's limit is release five's margin on the whole mixer's S11. The Gm's limit is its lowest schematic figure (4.55 mS at tt) less 1.5 dB, the margin that the high-range gain keeps at its worst corner, which follows the Gm dB for dB. The bias bank's limit keeps each block's gm within about 5 %, which moves the gain by under 0.5 dB.
+
+The matched devices are drawn in common centroid or interdigitated with dummies. The Gm's twelve units stand in two rows of two islands, one island of three units a side in each row, cross-coupled as the quad is. The bias bank's six 100/1 PMOS are two 50 um fingers each in five islands about one centre. The balun's sink units are in common centroid, its PMOS mirror interleaved, and each replica beside its device. Every finger of 5 um or more is contacted at both ends. Each port lies on the block's edge toward the block that it joins, differential pairs mirrored about the centre line.
+
+The new planted fault gm_rs_unit_open (tests/faults/gm_rs_unit.patch) leaves one Rs unit's upper head unjoined in layout/gm.py, and lvs of signoff/gm.toml catches it (9 resistors in the layout against 8). sink_replica_width and cg_load_length now carry build = "make layout", so their schematic slips reach the drawn balun.
+
+### Bias error at ss_cold
+
+The first drawing of the bias bank read 11.2 % at ss_cold against the 10 % row, and its schematic read the same. The map by stage at ss_cold: the NMOS master sits at 0.37 V of drain against the reference diode's 0.88 V and gives 4.1 % less, and the 50/0.5 PMOS outputs lose 3.2 % at 0.75 V and 7.3 % at ib_lo's 1.15 V, where only 0.47 V is left across them against the diode's 1.25 V. The largest lever was the PMOS length. At 100/1 the schematic reads 7.20 %, 3.05 % and 0.74 % at ss_cold, tt and ff_hot. With the blocks as schematics, the whole mixer at ss_cold moved from 17.7 to 17.8 dB of high-range gain and its low-range IIP3 from -5.74 to -5.46 dBm (`signoff sim signoff/ingmix.toml twotone conversion --corner ss_cold,tt --samples 0`).
+
+### The Gm's drains at the quad's sources
+
+The first drawing of the Gm passed its own row but took the whole mixer's high-range gain at tt from 15.04 to 12.76 dB, and the low range's from 9.17 to 7.11 dB (`signoff sim signoff/ingmix.toml conversion --corner tt --samples 0`, core and Gm extracted). Each unit was its own island of drain, source, drain with a dummy at each end tied to the drain, so x_p held 255 um2 of drain junction and 1071 um of perimeter against the schematic's 69.6 um2 and 483 um, and its track ran 150 um across the Rs field with 104 fF of wire. Rerunning the extracted deck with the dummies' x junctions set to zero gave 13.74 dB, and without the x wire as well 14.23 dB. The Gm now runs source, drain, source in islands of three units, with its rows on the east edge next to the core. Each x node holds 60 um2 of junction and 27.5 fF of wire, and x_p to x_n couple 2.2 fF.
+
+### Shorted dummies in Magic's extraction
+
+Magic gives a dummy whose gate and strips are shorted to one net that net's whole junction area on top of every finger's own share. A dummy shorted to a signal net therefore doubles the net's junction in every simulation. On the balun's RF_IN it read 88.8 um2 against the schematic's 45 um2. On the Gm's s_p and s_n it read 210 um2 against 69.6 um2, and the extra capacitance bypassed Rs at 932 MHz: with the four blocks extracted, the gain step at tt fell to 5.14 dB, below release five's 5.25 dB. Zeroing those dummies' junctions in the extracted deck gave 5.62 dB. The end dummies of the CG row and of every Gm island are now held off on VSS, their gates and outer strips on the rail, and the schematics list them (XMcg_dummy1 and 2, XMgm_dummy_p1 to p4 and n1 to n4). Row in layout/devices.py draws such a row with its tie argument. The step at tt then read 5.70 dB. The core's shunt-switch dummies of release five were the same trap.
+
+### Simulation time of the extraction
+
+signoff simulates the extraction finger by finger, dummies included, and a whole-mixer run's time grows with the instance count. The first drawings held 106 transistors in the balun, 96 in the Gm and 61 in the bias bank, where the schematics hold 21, 21 and 9. One conversion run at tt took 200 s of CPU with the core and that balun extracted, against 118 s with the core alone, for the same 25,014 time points. Removing the balun's 16 dummies gave 190 s, and removing its 80 parasitic capacitors 171 s, so the transistors cost most. Each block is now drawn in the fewest fingers that its gate resistance allows: the CG units as two fingers of 7.5 um, the CS units four of 10 um, the sink and PMOS mirror units two of 20 um, the Gm units two of 20 um (about 13 ohm of gate resistance a side, contacted at both ends), and the bias bank's PMOS two of 50 um. The kit's nfet_01v8 and pfet_01v8 here are scalable models, so the finger width changes no model bin.
+
+One conversion run at tt, each drawn block timed before the next was added (`/usr/bin/time signoff sim ... conversion --corner tt --samples 0 -j 1`, 20 ps step, 250 ns of settling, with other runs on the machine):
+
+| Extracted blocks | User CPU | High-range gain at tt |
+|---|---|---|
+| core | 118 s | 15.12 dB |
+| core, balun (58 transistors) | 124 s | 15.01 dB |
+| core, balun, Gm, bias bank | 145 s | 14.62 dB |
+
+### Time taken back
+
+The whole-mixer benches' CPU rose by about a quarter, which put CI above its 2.0 CPU-hours, so the transients were checked for a longer step and shorter settling first. The reference runs step at 10 ps with 350 ns of settling, as release four's were (`signoff sim` of copies of the decks at tt with 2 mismatch samples, the four blocks extracted, the design of commit 1184dce).
+
+| Bench | Figure | 10 ps, 350 ns | 20 ps, 250 ns | 20 ps, 150 ns |
+|---|---|---|---|---|
+| conversion | gain, high range, nominal | 14.608 dB | 14.616 dB | 14.614 dB |
+| conversion | gain step, nominal | 5.692 dB | 5.698 dB | 5.698 dB |
+| conversion | LO feedthrough, sample 2 | -48.07 dBc | -48.04 dBc | -47.95 dBc |
+| supply | rejection, sample 1 | 66.49 dB | 65.20 dB | 63.82 dB |
+| supply | rejection, sample 2 | 53.17 dB | 52.52 dB | 51.78 dB |
+
+The conversion bench now settles for 150 ns. The supply bench keeps 250 ns, because 150 ns moved its figure by more than the 0.5 dB that release four allowed. The supply figure at 250 ns already reads 0.65 and 1.29 dB below the reference on these samples. Its single-bin DFT takes in the IF's slow drift, which a fit with a quadratic in time (as the model bench does) leaves out. Refitted that way, the same runs read 56.9 and 78.8 dB at the reference and 56.7 and 78.1 dB at 250 ns. The bench's figure errs low, the safe side for its row, and it stays as it is.
+
+Every whole-mixer transient then took a 25 ps step, checked against the 20 ps runs of the same design, commit c5ed43a (`signoff sim signoff/ingmix.toml conversion supply twotone current --corner tt --samples 2` and `load noise model --corner tt --samples 0`, before and after):
+
+| Figure at tt | 20 ps | 25 ps |
+|---|---|---|
+| Gain, high range | 14.590 dB | 14.593 dB |
+| Gain step | 5.698 dB | 5.701 dB |
+| Supply rejection, samples 1 and 2 | 67.23 and 52.07 dB | 67.26 and 52.07 dB |
+| LO feedthrough, samples 1 and 2 | -48.31 and -52.65 dBc | -48.31 and -52.68 dBc |
+| IIP3, low range, nominal and worst sample | -4.268 and -4.413 dBm | -4.281 and -4.424 dBm |
+| Supply current | 13.1222 mA | 13.1223 mA |
+| Load peaking in operation | 0.1750 dB | 0.1749 dB |
+| Noise figure estimate | 15.547 dB | 15.548 dB |
+| model_gain, model_iip3 | 0.081, 0.255 dB | 0.086, 0.257 dB |
+| Model bench CPU | 543 s | 455 s |
+
+### The circuit fault that moves the model, with the balun drawn
+
+sink_replica_width now reaches the drawn balun through make layout, and the balun's LVS still matches with the slip (the replica drawn 22.2 um wide). It moves S11 only to -10.5 dB at tt in the whole mixer against -8 dB, as release five found with the schematic, so it stays a listed miss in signoff/pending (review case P2). The balun's own bench reads -10.6, -12.0 and -9.7 dB at tt, ss_cold and ff_hot with it.
+
+### Layout rules met on the way
+
+- rpm.2: resistor implants laid along x 0.59 um apart. They are now placed by their cell size with 1 um between.
+- capm.2b and capm.11: two high-pass caps on different bottom plates 1.2 um apart. Caps on different nets are now 2 um apart.
+- LU.2 and LU.3: fingers of 20 and 50 um left their middle more than 15 um from a tap. The balun has a p-tap strip along its centre line and an n-tap ring round its PMOS row, and the bias bank n-tap columns between its PMOS islands.
+- met4.5a and m4.3: fourth-metal trunks that joined a strap 0.2 um inside its edge or stopped at a via's centre. They now land in the gaps or run 0.6 um past the vias.
+- via2.2: with 20 um fingers, a dummy resistor's drop fell 0.22 um from the Gm ring's corner strap. It now meets the strap on second metal.
+- x.1b: a resistor turned on its side landed off the 5 nm grid. The placement is now snapped.
+- The bias bank's 31.5 um MIM caps and the balun's 32 um coupling cap are now units of 22.2 um, two a capacitor (2.0 pF at tt).
+- cg_load_length had stopped applying once the CG end dummies were added, and with its 22.4 um load the balun's fixed load ring cut the resistor. The patch is remade, and the ring now clears the taller load.
