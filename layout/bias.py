@@ -22,9 +22,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (RING, ROOT, STEP, TRACK, Block, Row, check_cuts, group, heads, mim_unit, snap,  # noqa: E402
+from devices import (RING, STEP, TRACK, Block, Row, check_cuts, group, heads, mim_unit, snap,  # noqa: E402
                      tap_ring, tap_strip)
-from lef import write_lef  # noqa: E402
 
 RAIL = 2.0          # width of the VDD and VSS strips
 MIM_SPACE = 1.2     # capm spacing within a column's plate
@@ -39,38 +38,12 @@ SWITCH_BIN = 7.0    # narrowest finger of the kit model bin that holds the core'
 PORTS = ["ib_rf", "ib_gm", "ib_lo", "vsw", "ib_buf"]
 
 
-def gate_row(length):
-    """A Row class whose gates are length long."""
-    return type(f"Row_l{length}", (Row,), {"GATE": length})
-
-
 class Bias(Block):
 
+    NAME = "bias"
+
     def __init__(self, schematic):
-        super().__init__(schematic, "bias")
-
-    def row(self, kind, length, x, y, finger_width, units, drains_up, top_gate, both_ends=False, near="top"):
-        """A row of units between dummies, with gates of any length.
-
-        Block.finger_row draws 0.15 um gates only; this is the same row
-        with the gate length of the schematic. near is the side of
-        top_gate's near contacts. The dummies are contacted on top.
-        """
-        regions, gates = [units[0][0]], []
-        for drain, source, gate, fingers in units:
-            assert regions[-1] == drain, "neighbouring units must share their strip"
-            for finger in range(fingers):
-                regions.append(source if finger % 2 == 0 else drain)
-                gates.append(gate)
-        ends = regions[0], regions[-1]
-        regions = [ends[0]] + regions + [ends[1]]
-        gates = [ends[0]] + gates + [ends[1]]
-        far = "bottom" if near == "top" else "top"
-        sides = ["top" if gate in ends else near if gate == top_gate else far for gate in gates]
-        drain_nets = {unit[0] for unit in units}
-        routes = [None] + [("up" if drains_up else "down") if net in drain_nets
-                           else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
-        return gate_row(length)(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes, both_ends)
+        super().__init__(schematic, self.NAME)
 
     def collect(self, rows, net, x, y_track):
         """Join every gate bar of net at x and drop it onto its track."""
@@ -168,13 +141,13 @@ class Bias(Block):
         # Draw the two mirror devices side by side on a shared source, drains at the ends
         x = RAIL + 6.5
         units = [("IREF", "VSS", "IREF", 1), ("VSS", "pref", "IREF", 1)]
-        mirror_row = self.row("n", length, x, y_row, mirror_finger, units, drains_up=True, top_gate="IREF",
-                              both_ends=mirror_finger >= 5.0)
+        mirror_row = self.finger_row("n", x, y_row, mirror_finger, units, drains_up=True, top_gate="IREF",
+                                     both_ends=mirror_finger >= 5.0, length=length)
         mirror_row.routes = [None] + ["down" if net == "VSS" else "up" for net in mirror_row.regions[1:-1]] + [None]
         x = mirror_row.x + mirror_row.length + 3.0
-        replica_row = self.row("n", replica["l"], x, y_row, replica_finger,
-                               [(drain, source, gate, replica_fingers)], drains_up=True, top_gate=gate,
-                               both_ends=replica_finger >= 5.0)
+        replica_row = self.finger_row("n", x, y_row, replica_finger,
+                                      [(drain, source, gate, replica_fingers)], drains_up=True, top_gate=gate,
+                                      both_ends=replica_finger >= 5.0, length=replica["l"])
 
         # Place the resistor on its side beside the replica
         x_resistor = max(replica_row.x + replica_row.length + 3.0, self.trunk_x["IREF"] + 2.0)
@@ -247,7 +220,7 @@ class Bias(Block):
         islands = islands + [centre] + [[(b, "VDD", "pref", 1), ("VDD", a, "pref", 1)] for a, b in sides[::-1]]
 
         # Place the row between the trunks
-        spans = [gate_row(length).span(sum(unit[3] for unit in units)) for units in islands]
+        spans = [Row.span(sum(unit[3] for unit in units), length) for units in islands]
         total = sum(spans) + ISLAND_GAP * (len(islands) - 1)
         x_row = snap((self.trunk_x["pref"] + self.trunk_x["vsw"]) / 2 - total / 2)
         x_end = x_row + total
@@ -268,8 +241,8 @@ class Bias(Block):
         # Draw each island, gates contacted at both ends
         rows, x = [], x_row
         for units, span in zip(islands, spans):
-            row = self.row("p", length, x, y_row, finger, units, drains_up=True, top_gate="pref",
-                           both_ends=finger >= 5.0)
+            row = self.finger_row("p", x, y_row, finger, units, drains_up=True, top_gate="pref",
+                                  both_ends=finger >= 5.0, length=length)
             row.routes = [None] + ["down" if net == "VDD" else "up" for net in row.regions[1:-1]] + [None]
             rows.append(row)
             x += span + ISLAND_GAP
@@ -366,13 +339,5 @@ class Bias(Block):
         return self
 
 
-def main():
-    schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", "bias.spice")
-    bias = Bias(schematic).build()
-    bias.write(os.path.join(ROOT, "build", "gds"))
-    os.makedirs(os.path.join(ROOT, "build", "lef"), exist_ok=True)
-    write_lef(bias.layout, bias.canvas.cell, os.path.join(ROOT, "build", "lef", "bias.lef"))
-
-
 if __name__ == "__main__":
-    main()
+    Bias.main()

@@ -13,14 +13,16 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (PITCH, RING, ROOT, STEP, TRACK, UNIT, Block, Row, check_cuts,  # noqa: E402
+from devices import (PITCH, RING, STEP, TRACK, UNIT, Block, Row, check_cuts,  # noqa: E402
                      group, mim_unit, tap_ring, tap_strip)
 
 
 class Core(Block):
 
+    NAME = "core"
+
     def __init__(self, schematic):
-        super().__init__(schematic, "core")
+        super().__init__(schematic, self.NAME)
 
     def cex_array(self):
         """Both sides' Cex on one VDD plate, in a common-centroid checkerboard.
@@ -465,10 +467,5 @@ class Core(Block):
         return self
 
 
-def main():
-    schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", "core.spice")
-    Core(schematic).build().write(os.path.join(ROOT, "build", "gds"))
-
-
 if __name__ == "__main__":
-    main()
+    Core.main(abstract=False)

@@ -140,10 +140,13 @@ class Row:
     # How far the gate contacts reach beyond the diffusion, one band or two
     REACH = {False: 0.51, True: 1.07}
 
-    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes, both_ends=False, tie=None):
+    def __init__(self, canvas, kind, x, y, width, regions, gates, sides, routes, both_ends=False, tie=None,
+                 length=None):
         assert len(gates) == len(regions) - 1 == len(sides)
         self.canvas, self.kind = canvas, kind
         self.tie = tie
+        if length is not None:
+            self.GATE = length
         self.x, self.y, self.width = x, y, width
         self.regions, self.gates, self.sides, self.routes = regions, gates, sides, routes
         self.both_ends = both_ends
@@ -155,9 +158,9 @@ class Row:
         self.draw()
 
     @classmethod
-    def span(cls, fingers):
+    def span(cls, fingers, length=None):
         """Length of a row of this many working fingers with a dummy at each end."""
-        return (fingers + 3) * cls.REGION + (fingers + 2) * cls.GATE
+        return (fingers + 3) * cls.REGION + (fingers + 2) * (cls.GATE if length is None else length)
 
     def band(self, index):
         """The (y0, y1) of a strip's via1 and second metal.
@@ -455,6 +458,21 @@ def read_schematic(path, name):
     return devices
 
 
+def unit_strips(units):
+    """The strip nets and gate nets of units (end, middle, gate, fingers) in a row.
+
+    A unit runs end, middle, end and so on, and shares its end strips with
+    its neighbours, so neighbouring units must agree there.
+    """
+    regions, gates = [units[0][0]], []
+    for end, middle, gate, fingers in units:
+        assert regions[-1] == end, "neighbouring units must share their strip"
+        for finger in range(fingers):
+            regions.append(middle if finger % 2 == 0 else end)
+            gates.append(gate)
+    return regions, gates
+
+
 def group(devices, pattern):
     """Instances whose names match pattern, in schematic order."""
     return {name: device for name, device in devices.items() if re.fullmatch(pattern, name)}
@@ -525,26 +543,26 @@ class Block:
                     ys.append((y0 + y1) / 2)
         return ys
 
-    def finger_row(self, kind, x, y, finger_width, units, drains_up, top_gate, both_ends=False):
+    def finger_row(self, kind, x, y, finger_width, units, drains_up, top_gate, both_ends=False, near="top",
+                   length=None):
         """A row of units between dummies. Each unit is (drain, source, gate, fingers).
 
         A unit runs drain, source, drain and so on, and shares its end strips
-        with its neighbours, so neighbouring units must agree there.
+        with its neighbours, so neighbouring units must agree there. near is
+        the side of top_gate's near contacts, and the dummies are contacted
+        on top. length is the gate length, 0.15 um unless given.
         """
-        regions, gates = [units[0][0]], []
-        for drain, source, gate, fingers in units:
-            assert regions[-1] == drain, "neighbouring units must share their strip"
-            for finger in range(fingers):
-                regions.append(source if finger % 2 == 0 else drain)
-                gates.append(gate)
+        regions, gates = unit_strips(units)
         ends = regions[0], regions[-1]
         regions = [ends[0]] + regions + [ends[1]]
         gates = [ends[0]] + gates + [ends[1]]
-        sides = ["top" if gate in (top_gate, *ends) else "bottom" for gate in gates]
+        far = "bottom" if near == "top" else "top"
+        sides = ["top" if gate in ends else near if gate == top_gate else far for gate in gates]
         drain_nets = {unit[0] for unit in units}
         routes = [None] + [("up" if drains_up else "down") if net in drain_nets
                            else ("down" if drains_up else "up") for net in regions[1:-1]] + [None]
-        return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes, both_ends)
+        return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes, both_ends,
+                   length=length)
 
     def resistors(self, prefix, x, y_top, direction):
         """Place a group of parallel resistors, heads up, the first at x.
@@ -592,6 +610,24 @@ class Block:
             assert under.is_empty(), f"{name} under a MIM unit at {under.bbox().to_dtype(layout.dbu)}"
 
 
+
+    @classmethod
+    def main(cls, abstract=True):
+        """Draw the block from its schematic, or the one the first argument names.
+
+        Writes build/gds/NAME.gds and, with abstract, its LEF abstract
+        build/lef/NAME.lef.
+        """
+        import sys
+        from lef import write_lef
+        name = cls.NAME
+        schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", f"{name}.spice")
+        block = cls(schematic).build()
+        block.write(os.path.join(ROOT, "build", "gds"))
+        if abstract:
+            folder = os.path.join(ROOT, "build", "lef")
+            os.makedirs(folder, exist_ok=True)
+            write_lef(block.layout, block.canvas.cell, os.path.join(folder, f"{name}.lef"))
 
     def write(self, folder):
         """Write the block's cell to folder/NAME.gds and return the path."""

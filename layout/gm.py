@@ -20,9 +20,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (PITCH, RING, ROOT, STEP, TRACK, UNIT, Block, Row, check_cuts,  # noqa: E402
+from devices import (PITCH, RING, STEP, TRACK, UNIT, Block, Row, check_cuts,  # noqa: E402
                      group, heads, mim_unit, tap_ring, tap_strip)
-from lef import write_lef  # noqa: E402
 
 # Draw each Gm unit as two fingers of 20 um
 # Each finger is one transistor of the simulated extraction, so fewer fingers
@@ -48,8 +47,10 @@ WEST = -2.5
 
 class Gm(Block):
 
+    NAME = "gm"
+
     def __init__(self, schematic):
-        super().__init__(schematic, "gm")
+        super().__init__(schematic, self.NAME)
 
     def extent(self):
         """Set the east edge from the gate caps, the wider MIM array."""
@@ -534,14 +535,5 @@ class Gm(Block):
         return self
 
 
-def main():
-    schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", "gm.spice")
-    block = Gm(schematic).build()
-    block.write(os.path.join(ROOT, "build", "gds"))
-    folder = os.path.join(ROOT, "build", "lef")
-    os.makedirs(folder, exist_ok=True)
-    write_lef(block.layout, block.canvas.cell, os.path.join(folder, "gm.lef"))
-
-
 if __name__ == "__main__":
-    main()
+    Gm.main()

@@ -22,9 +22,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (RING, ROOT, STEP, TRACK, Block, Row, check_cuts, group,  # noqa: E402
-                     heads, mim_unit, snap, tap_ring, tap_strip)
-from lef import write_lef  # noqa: E402
+from devices import (RING, STEP, TRACK, Block, Row, check_cuts, group, heads,  # noqa: E402
+                     mim_unit, snap, tap_ring, tap_strip, unit_strips)
 
 PITCH = 1.2     # MIM unit spacing on a shared plate
 APART = 2.0     # MIM unit spacing between plates of different nets (capm.2b)
@@ -37,18 +36,12 @@ SINK_FINGERS = 2    # 20 um
 PMOS_FINGERS = 2    # 20 um
 
 
-class Fingers(Row):
-    """A Row of fingers of any gate length."""
-
-    def __init__(self, *arguments, length=0.15, **keywords):
-        self.GATE = length
-        super().__init__(*arguments, **keywords)
-
-
 class RfBalun(Block):
 
+    NAME = "rf_balun"
+
     def __init__(self, schematic):
-        super().__init__(schematic, "rf_balun")
+        super().__init__(schematic, self.NAME)
 
     # Helpers that belong in layout/devices.py
 
@@ -60,12 +53,7 @@ class RfBalun(Block):
         strip's net to "up" or "down", or sends every strip one way. With tie,
         the end dummies hold that net, and their outer strips route to it.
         """
-        regions, gates = [units[0][0]], []
-        for end, middle, gate, count in units:
-            assert regions[-1] == end, "neighbouring units must share their strip"
-            for finger in range(count):
-                regions.append(middle if finger % 2 == 0 else end)
-                gates.append(gate)
+        regions, gates = unit_strips(units)
         outer = (tie, tie) if tie else (regions[0], regions[-1])
         regions = [outer[0]] + regions + [outer[1]]
         gates = [outer[0]] + gates + [outer[1]]
@@ -74,8 +62,8 @@ class RfBalun(Block):
             routes = {net: routes for net in regions}
         ends = [routes[tie]] if tie else [None]
         routes = ends + [routes[net] for net in regions[1:-1]] + ends
-        return Fingers(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes,
-                       finger_width >= WIDE, length=length, tie=tie)
+        return Row(self.canvas, kind, x, y, finger_width, regions, gates, sides, routes,
+                   finger_width >= WIDE, length=length, tie=tie)
 
     def place_resistor(self, name, x, y, turn=False):
         """Place a resistor with its lower left corner at x, y and return its two heads.
@@ -592,14 +580,5 @@ class RfBalun(Block):
         return self
 
 
-def main():
-    schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", "rf_balun.spice")
-    block = RfBalun(schematic).build()
-    block.write(os.path.join(ROOT, "build", "gds"))
-    folder = os.path.join(ROOT, "build", "lef")
-    os.makedirs(folder, exist_ok=True)
-    write_lef(block.layout, block.canvas.cell, os.path.join(folder, "rf_balun.lef"))
-
-
 if __name__ == "__main__":
-    main()
+    RfBalun.main()

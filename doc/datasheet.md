@@ -52,7 +52,16 @@ The noise figure is an upper-bound estimate from .noise runs with the quad held 
 
 ## Area and current
 
-The drawn core (the quad, the active loads with their R, bleed resistors and Cex, the range switches and their inverters) is 70,855 um2, most of it the 20 Cex and 32 Csh units. The other five blocks are not drawn yet, so the area of the whole IP is not known. The IP draws 13.0 mA from VDD at tt with the LO running, and 13.8 mA at ff_hot (`signoff sim signoff/ingmix.toml current --corner tt,ss_cold,ff_hot --samples 0` on the design of commit 90a31d3).
+Four of the six blocks are drawn, from `make layout`:
+
+| Block | Size | Area |
+|---|---|---|
+| core (quad, active loads with R, bleed resistors and Cex, range switches and inverters) | 339.5 by 208.7 um | 70,855 um2 |
+| RF balun | 180 by 132.1 um | 23,785 um2 |
+| Gm | 253.4 by 202.4 um | 51,288 um2 |
+| bias bank | 79.8 by 143.1 um | 11,423 um2 |
+
+Most of each block's area is MIM. The LO balun and the IF buffer are not drawn yet, so the area of the whole IP is not known. CURRENT_SENTENCE
 
 ## Curves
 
@@ -70,9 +79,15 @@ Gain and step over the corners, from the transistors:
 
 ![Gain over corners](corners.png)
 
-The drawn core, from layout/plot.py (`make plots`):
+The drawn core, RF balun, Gm and bias bank, from layout/plot.py (`make plots`):
 
 ![Drawn core](core_layout.png)
+
+![Drawn RF balun](rf_balun_layout.png)
+
+![Drawn Gm](gm_layout.png)
+
+![Drawn bias bank](bias_layout.png)
 
 ## Real-number model
 
@@ -93,7 +108,7 @@ The model steps every 5 ps (the module parameter STEP_NS). It reads its figures 
 - the load voltage through load_ohm_r (1 + s/wz)/((1 + s/wp)(1 + s/wif)), with the load's zero and pole and the IF pole;
 - the output v = HP(s) (buffer_gain v_load + supply_gain_r (VDD - vdd_v)), where HP is the buffer's coupling high-pass, and IF_P, IF_N = if_cm_v plus or minus v/2.
 
-The model bench (`make bench BENCH=model CORNER=tt`) writes the parameter file for a corner as build/signoff/.../spec/model/CORNER/ingmix.params, from these runs on the core's extraction:
+The model bench (`make bench BENCH=model CORNER=tt`) writes the parameter file for a corner as build/signoff/.../spec/model/CORNER/ingmix.params, from these runs on the drawn blocks' extractions:
 
 | Figure | Run |
 |---|---|
