@@ -674,7 +674,19 @@ Every whole-mixer transient then took a 25 ps step, checked against the 20 ps ru
 
 ### The circuit fault that moves the model, with the balun drawn
 
-sink_replica_width now reaches the drawn balun through make layout, and the balun's LVS still matches with the slip (the replica drawn 22.2 um wide). It moves S11 only to -10.5 dB at tt in the whole mixer against -8 dB, as release five found with the schematic, so it stays a listed miss in signoff/pending (review case P2). The balun's own bench reads -10.6, -12.0 and -9.7 dB at tt, ss_cold and ff_hot with it.
+sink_replica_width now reaches the drawn balun through make layout, and the balun's LVS still matches with the slip (the replica drawn 22.2 um wide). It moves S11 only to -10.5 dB at tt in the whole mixer against -8 dB, as release five found with the schematic, so it stays a listed miss in signoff/pending (review case P2). The balun's own bench reads -10.6, -12.0 and -9.7 dB at tt, ss_cold and ff_hot with it. The model bench at tt on a patched copy of commit 8b7ea5f (`signoff sim signoff/ingmix.toml match model --corner tt --samples 0`, after `make layout`) against the same bench on commit c5ed43a without the slip:
+
+| Figure | Design | With the fault |
+|---|---|---|
+| S11, high range | -14.9 dB | -10.48 dB |
+| frontend_high_s | 7.77 mS | 6.47 mS |
+| frontend_low_s | 5.57 mS | 4.63 mS |
+| c3_high_per_v2 | 54.8 | 42.0 |
+| c3_low_per_v2 | 31.8 | 27.0 |
+| Transistor gain, high and low | 14.58 and 8.89 dB | 12.98 and 7.30 dB |
+| model_gain | 0.081 dB | 0.080 dB |
+
+The model follows the faulted circuit, so model_gain passes on it, and s11_high does not reach -8 dB.
 
 ### Layout rules met on the way
 
