@@ -5,6 +5,7 @@ import csv
 import math
 import re
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -192,8 +193,10 @@ def new_figure(height_in, columns=1):
 
 def save(figure, name, title, caption):
     """Write one PNG with its caption line and its tEXt entries."""
-    figure.text(0.01, 0.015, caption, fontsize=7, color="0.35", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    # Wrap a long caption, which would run off the figure's edge
+    lines = textwrap.wrap(caption, 150)
+    figure.text(0.01, 0.015, "\n".join(lines), fontsize=7, color="0.35", ha="left", va="bottom")
+    figure.tight_layout(rect=(0, 0.04 + 0.025 * len(lines), 1, 1))
     path = OUTPUT / name
     figure.savefig(path, dpi=DPI, metadata={"Title": title, "Description": GENERATED})
     plt.close(figure)

@@ -15,27 +15,27 @@ IREF ----->| bias: mirror bank and switch-gate replica |--> every block
 
 ## Results
 
-Every figure below comes from one run, the CI run (`bash .ci/run`, which runs `make test`) of commit 90a31d3 on a clean clone. The core's figures come from its extracted layout and the other blocks' from their schematics, because only the core is drawn. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
+Every figure below comes from one run, the CI run (`bash .ci/run`, which runs `make test`) of commit 2705118 on a clean clone. Every bench simulated the extractions of the four drawn blocks (the core, the RF balun, the Gm and the bias bank) with the LO balun and the IF buffer as schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low). The last column names the bench of signoff/ingmix.toml that made the figure.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, high range | 15.0 dB | 17.7 dB | 12.5 dB | at least 9 dB | conversion |
-| Conversion gain, low range | 9.2 dB | 11.7 dB | 6.8 dB |  | conversion |
-| Gain step | 5.87 dB | 6.01 dB | 5.74 dB | 4.5 to 7.5 dB | conversion |
-| IIP3, low range | -4.50 dBm | -5.74 dBm | -3.82 dBm | at least -8 dBm | twotone |
-| Supply rejection, worst of 16 samples | 46.2 dB (tt sample 3) |  |  | at least 30 dB | supply |
-| S11, high range | -15.1 dB | -15.2 dB | -15.1 dB | at most -8 dB | match |
-| S11, low range | -15.1 dB | -15.3 dB | -15.1 dB | at most -8 dB | match |
-| Supply current | 13.0 mA |  |  | at most 20 mA | current |
-| Load impedance peaking, in operation | 0.20 dB | 0.34 dB | 0.15 dB | at most 1 dB | load |
-| SSB noise figure, upper-bound estimate | 15.19 dB | 14.10 dB | 16.37 dB | at most 15 dB (stretch) | noise |
-| LO feedthrough, worst of 8 samples | -43.1 dBc (tt sample 7) |  |  | at most -40 dBc (stretch) | conversion |
-| Model against transistors, gain, worse range | 0.06 dB | 0.19 dB | 0.08 dB | at most 0.5 dB | model |
-| Model IIP3 against transistors, worse range | 0.27 dB | 0.32 dB | 0.19 dB | at most 1 dB (own row) | model |
+| Conversion gain, high range | 14.6 dB | 17.3 dB | 12.0 dB | at least 9 dB | conversion |
+| Conversion gain, low range | 8.9 dB | 11.5 dB | 6.4 dB |  | conversion |
+| Gain step | 5.70 dB | 5.76 dB | 5.61 dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | -4.28 dBm | -5.38 dBm | -3.72 dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | 43.0 dB (tt sample 4) |  |  | at least 30 dB | supply |
+| S11, high range | -14.7 dB | -14.9 dB | -14.7 dB | at most -8 dB | match |
+| S11, low range | -14.7 dB | -14.9 dB | -14.7 dB | at most -8 dB | match |
+| Supply current | 13.1 mA |  |  | at most 20 mA | current |
+| Load impedance peaking, in operation | 0.19 dB | 0.29 dB | 0.44 dB | at most 1 dB | load |
+| SSB noise figure, upper-bound estimate | 15.55 dB | 14.46 dB | 16.70 dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | -44.1 dBc (tt sample 8) |  |  | at most -40 dBc (stretch) | conversion |
+| Model against transistors, gain, worse range | 0.09 dB | 0.26 dB | 0.07 dB | at most 0.5 dB | model |
+| Model IIP3 against transistors, worse range | 0.26 dB | 0.29 dB | 0.17 dB | at most 1 dB (own row) | model |
 
-In that run, signoff/ingmix.toml ends in `SIGNOFF OPEN ingmix (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and signoff/core.toml in `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`. Every binding row is met at every corner. The LO feedthrough meets its stretch limit on all 8 samples. The one open item is the planted fault sink_replica_width, which the degenerated CG sink of release five no longer lets reach S11, and which signoff/pending lists. quad_cross and cg_load_length are caught. signoff marks each row "met on the schematic", because five of the six blocks have no layout, but every bench simulated the core's extraction. The noise figure is an upper-bound estimate from .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot, as signoff/pending says.
+In that run, signoff/ingmix.toml ends in `SIGNOFF OPEN ingmix (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, signoff/core.toml in `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, and signoff/rf_balun.toml, gm.toml and bias.toml each in SIGNOFF PASS. Every binding row is met at every corner. The LO feedthrough meets its stretch limit on all 8 samples. The one open item is the planted fault sink_replica_width, which the degenerated CG sink of release five no longer lets reach S11, and which signoff/pending lists. quad_cross, cg_load_length and the Gm's layout fault gm_rs_unit_open are caught. signoff marks each row "met on the schematic", because the LO balun and the IF buffer have no layout yet. The noise figure is an upper-bound estimate from .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot, as signoff/pending says.
 
-The high range's IIP3, the input 1 dB compression points and the supply current at ff_hot are not CI figures. doc/datasheet.md and doc/design_log.md give them with the runs that made them.
+The high range's IIP3 and the input 1 dB compression points are not CI figures. doc/datasheet.md and doc/design_log.md give them with the runs that made them.
 
 ## Real-number model
 

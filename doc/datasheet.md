@@ -22,7 +22,7 @@ A common-gate and common-source balun turns the single-ended RF input into a dif
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Process | SKY130 tt, ss with resistors and capacitors high, ff with both low |
-| RF input | 932 MHz. Input 1 dB compression in the high range at -16.3 dBm (tt), -18.1 dBm (ss_cold) and -15.6 dBm (ff_hot), and in the low range at -13.9, -15.3 and -13.3 dBm, from `make compression` at each corner on commit 90a31d3 (extracted core) |
+| RF input | 932 MHz. Input 1 dB compression in the high range at -15.9 dBm (tt), -17.7 dBm (ss_cold) and -15.4 dBm (ff_hot), and in the low range at -13.7, -15.1 and -13.3 dBm, from `make compression` at each corner on commit 8b7ea5f (core, RF balun, Gm and bias bank extracted) |
 | LO input | 888 MHz, 0 dBm available from 50 ohm |
 | IF load | 750 ohm differential, 1 pF to VSS on each pin |
 
@@ -30,25 +30,25 @@ The three sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_
 
 ## Performance
 
-Every figure of this table comes from the CI run of commit 90a31d3 on a clean clone (`bash .ci/run`). Each bench of that run simulates the core's extraction with the other five blocks as schematics, at tt, ss_cold and ff_hot, and the supply and LO feedthrough rows also on fixed-seed mismatch samples at tt.
+Every figure of this table comes from the CI run of commit 2705118 on a clean clone (`bash .ci/run`). Each bench of that run simulates the extractions of the core, the RF balun, the Gm and the bias bank, with the LO balun and the IF buffer as schematics, at tt, ss_cold and ff_hot, and the supply and LO feedthrough rows also on fixed-seed mismatch samples at tt.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Conversion gain, high range | 15.0 dB | 17.7 dB | 12.5 dB | at least 9 dB | conversion |
-| Conversion gain, low range | 9.2 dB | 11.7 dB | 6.8 dB |  | conversion |
-| Gain step | 5.87 dB | 6.01 dB | 5.74 dB | 4.5 to 7.5 dB | conversion |
-| IIP3, low range | -4.50 dBm | -5.74 dBm | -3.82 dBm | at least -8 dBm | twotone |
-| Supply rejection, worst of 16 samples | 46.2 dB (tt sample 3) |  |  | at least 30 dB | supply |
-| S11, high range | -15.1 dB | -15.2 dB | -15.1 dB | at most -8 dB | match |
-| S11, low range | -15.1 dB | -15.3 dB | -15.1 dB | at most -8 dB | match |
-| Supply current | 13.0 mA |  |  | at most 20 mA | current |
-| Load impedance peaking, in operation | 0.20 dB | 0.34 dB | 0.15 dB | at most 1 dB | load |
-| SSB noise figure, upper-bound estimate | 15.19 dB | 14.10 dB | 16.37 dB | at most 15 dB (stretch) | noise |
-| LO feedthrough, worst of 8 samples | -43.1 dBc (tt sample 7) |  |  | at most -40 dBc (stretch) | conversion |
-| Model against transistors, gain, worse range | 0.06 dB | 0.19 dB | 0.08 dB | at most 0.5 dB | model |
-| Model IIP3 against transistors, worse range | 0.27 dB | 0.32 dB | 0.19 dB | at most 1 dB (own row) | model |
+| Conversion gain, high range | 14.6 dB | 17.3 dB | 12.0 dB | at least 9 dB | conversion |
+| Conversion gain, low range | 8.9 dB | 11.5 dB | 6.4 dB |  | conversion |
+| Gain step | 5.70 dB | 5.76 dB | 5.61 dB | 4.5 to 7.5 dB | conversion |
+| IIP3, low range | -4.28 dBm | -5.38 dBm | -3.72 dBm | at least -8 dBm | twotone |
+| Supply rejection, worst of 16 samples | 43.0 dB (tt sample 4) |  |  | at least 30 dB | supply |
+| S11, high range | -14.7 dB | -14.9 dB | -14.7 dB | at most -8 dB | match |
+| S11, low range | -14.7 dB | -14.9 dB | -14.7 dB | at most -8 dB | match |
+| Supply current | 13.1 mA |  |  | at most 20 mA | current |
+| Load impedance peaking, in operation | 0.19 dB | 0.29 dB | 0.44 dB | at most 1 dB | load |
+| SSB noise figure, upper-bound estimate | 15.55 dB | 14.46 dB | 16.70 dB | at most 15 dB (stretch) | noise |
+| LO feedthrough, worst of 8 samples | -44.1 dBc (tt sample 8) |  |  | at most -40 dBc (stretch) | conversion |
+| Model against transistors, gain, worse range | 0.09 dB | 0.26 dB | 0.07 dB | at most 0.5 dB | model |
+| Model IIP3 against transistors, worse range | 0.26 dB | 0.29 dB | 0.17 dB | at most 1 dB (own row) | model |
 
-The noise figure is an upper-bound estimate from .noise runs with the quad held switched, because ngspice has no periodic noise analysis, and it misses the 15 dB stretch limit at tt and ff_hot. The high range's IIP3 is -7.04, -8.70 and -6.17 dBm at tt, ss_cold and ff_hot, from `signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1` (the command of `make twotone-high`) on the design of commit 90a31d3 (extracted core). The specification's IIP3 row judges the low range only. The input 1 dB compression points under Operating conditions come from the compression bench on the same design.
+The noise figure is an upper-bound estimate from .noise runs with the quad held switched, because ngspice has no periodic noise analysis, and it misses the 15 dB stretch limit at tt and ff_hot. The high range's IIP3 is -6.56, -8.10 and -5.90 dBm at tt, ss_cold and ff_hot, from `signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1` (the command of `make twotone-high`) on commit 8b7ea5f (core, RF balun, Gm and bias bank extracted). The specification's IIP3 row judges the low range only. The input 1 dB compression points under Operating conditions come from the compression bench on the same commit.
 
 ## Area and current
 
@@ -61,7 +61,7 @@ Four of the six blocks are drawn, from `make layout`:
 | Gm | 253.4 by 202.4 um | 51,288 um2 |
 | bias bank | 79.8 by 143.1 um | 11,423 um2 |
 
-Most of each block's area is MIM. The LO balun and the IF buffer are not drawn yet, so the area of the whole IP is not known. CURRENT_SENTENCE
+Most of each block's area is MIM. The LO balun and the IF buffer are not drawn yet, so the area of the whole IP is not known. The IP draws 13.1 mA from VDD at tt with the LO running (CI run of commit 2705118). The current bench runs at tt alone, as the specification sets.
 
 ## Curves
 

@@ -672,13 +672,17 @@ Every whole-mixer transient then took a 25 ps step, checked against the 20 ps ru
 | model_gain, model_iip3 | 0.081, 0.255 dB | 0.086, 0.257 dB |
 | Model bench CPU | 543 s | 455 s |
 
+### Figures outside CI on the four extractions
+
+On commit 8b7ea5f, `signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1` gives the high range's IIP3 at -6.56, -8.10 and -5.90 dBm at tt, ss_cold and ff_hot (release five's schematic blocks: -7.04, -8.70 and -6.17 dBm), and `signoff sim signoff/ingmix.toml compression --corner tt,ss_cold,ff_hot --samples 0` gives the input 1 dB compression at -15.9, -17.7 and -15.4 dBm in the high range and -13.7, -15.1 and -13.3 dBm in the low range (release five: -16.3, -18.1 and -15.6 dBm, and -13.9, -15.3 and -13.3 dBm). Both rise with the lower gain of the extracted front end.
+
 ### The circuit fault that moves the model, with the balun drawn
 
 sink_replica_width now reaches the drawn balun through make layout, and the balun's LVS still matches with the slip (the replica drawn 22.2 um wide). It moves S11 only to -10.5 dB at tt in the whole mixer against -8 dB, as release five found with the schematic, so it stays a listed miss in signoff/pending (review case P2). The balun's own bench reads -10.6, -12.0 and -9.7 dB at tt, ss_cold and ff_hot with it. The model bench at tt on a patched copy of commit 8b7ea5f (`signoff sim signoff/ingmix.toml match model --corner tt --samples 0`, after `make layout`) against the same bench on commit c5ed43a without the slip:
 
 | Figure | Design | With the fault |
 |---|---|---|
-| S11, high range | -14.9 dB | -10.48 dB |
+| S11, high range, at tt | -14.7 dB (CI of commit 2705118) | -10.48 dB |
 | frontend_high_s | 7.77 mS | 6.47 mS |
 | frontend_low_s | 5.57 mS | 4.63 mS |
 | c3_high_per_v2 | 54.8 | 42.0 |
@@ -698,3 +702,49 @@ The model follows the faulted circuit, so model_gain passes on it, and s11_high 
 - x.1b: a resistor turned on its side landed off the 5 nm grid. The placement is now snapped.
 - The bias bank's 31.5 um MIM caps and the balun's 32 um coupling cap are now units of 22.2 um, two a capacitor (2.0 pF at tt).
 - cg_load_length had stopped applying once the CG end dummies were added, and with its 22.4 um load the balun's fixed load ring cut the resistor. The patch is remade, and the ring now clears the taller load.
+
+### CI of release five, part two
+
+CI ran on a clean clone of commit 2705118 with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 148 passed and model-test passed its 21 checks. signoff/core.toml, rf_balun.toml, gm.toml and bias.toml each ended in SIGNOFF PASS, and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. quad_cross, cg_load_length and gm_rs_unit_open were caught. `make test` took 1246 s of wall time, and the shell counted 95 min 3 s of user and 29 s of system CPU time, 1.59 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 48 minutes. The README's and the datasheet's figures come from this run.
+
+Every binding row holds its release five margin with the four blocks extracted. The table sets this run beside the CI run of commit 90a31d3 (the core extracted, the other blocks schematics). Between the two, beside the drawings, the bias bank's PMOS went to 100/1, the balun's coupling cap became two units, and the transients took a 25 ps step and the conversion bench 150 ns of settling.
+
+| Figure | 90a31d3, tt / ss_cold / ff_hot | 2705118, tt / ss_cold / ff_hot | Margin |
+|---|---|---|---|
+| Conversion gain, high range | 15.0 / 17.7 / 12.5 dB | 14.6 / 17.3 / 12.0 dB | at least 11 dB |
+| Gain step | 5.87 / 6.01 / 5.74 dB | 5.70 / 5.76 / 5.61 dB | 5.25 to 6.75 dB |
+| S11, high range | -15.1 / -15.2 / -15.1 dB | -14.7 / -14.9 / -14.7 dB | at most -12 dB |
+| Supply rejection, worst of 16 | 46.2 dB | 43.0 dB | at least 40 dB |
+| Load peaking in operation | 0.20 / 0.34 / 0.15 dB | 0.19 / 0.29 / 0.44 dB | at most 0.7 dB |
+| IIP3, low range | -4.50 / -5.74 / -3.82 dBm | -4.28 / -5.38 / -3.72 dBm | -6.15 dBm or better at ss_cold |
+| Noise figure estimate | 15.19 / 14.10 / 16.37 dB | 15.55 / 14.46 / 16.70 dB | stretch 15 dB, missed |
+| LO feedthrough, worst of 8 | -43.1 dBc | -44.1 dBc | stretch -40 dBc |
+| Supply current at tt | 13.0 mA | 13.1 mA | at most 20 mA |
+| model_gain | 0.06 / 0.19 / 0.08 dB | 0.09 / 0.26 / 0.07 dB | at most 0.5 dB |
+| model_iip3 | 0.27 / 0.32 / 0.19 dB | 0.26 / 0.29 / 0.17 dB | at most 1 dB |
+
+The extraction takes 0.2 to 0.5 dB of gain in both ranges, from the junctions and wiring at the quad's sources and the Gm's gates, and the noise estimate rises by 0.33 to 0.36 dB with it. The low-range IIP3 improves by 0.36 dB at ss_cold, part of it from the bias bank's longer PMOS (0.28 dB on the schematic blocks). The load's peaking at ff_hot rises from 0.15 to 0.44 dB, within its 0.7 dB.
+
+The model bench wrote these parameters on the extractions (CI of commit 2705118), beside those of the CI of commit 08e910d, the design of 90a31d3:
+
+| Parameter | 08e910d, tt / ss_cold / ff_hot | 2705118, tt / ss_cold / ff_hot |
+|---|---|---|
+| frontend_high_s | 8.17 / 9.76 / 6.84 mS | 7.77 / 9.35 / 6.46 mS |
+| frontend_low_s | 5.74 / 6.71 / 4.94 mS | 5.57 / 6.56 / 4.74 mS |
+| c3_high_per_v2 | 60.8 / 93.7 / 48.3 | 55.0 / 83.4 / 45.2 |
+| c3_low_per_v2 | 33.5 / 46.7 / 27.9 | 31.9 / 43.6 / 27.1 |
+| load_ohm_high | 1013 / 1073 / 1054 ohm | 995 / 969 / 1095 ohm |
+
+Each run is one ngspice process on one thread, timed from its deck to the last file of its folder with up to eight at a time, so each is close to its CPU time. These are the CPU budgets of this release:
+
+| Bench | Runs in CI | Longest run | Sum |
+|---|---|---|---|
+| conversion | 11, and one for quad_cross | 112 s | 1057 s |
+| supply | 16 | 138 s | 1849 s |
+| twotone | 3 | 93 s | 242 s |
+| current | 1 | 40 s | 40 s |
+| noise | 3 | 76 s | 201 s |
+| load | 3 | 101 s | 281 s |
+| model | 3 | 474 s | 1403 s |
+| match | 3, and the two balun faults | 1 s | 4 s |
+| signoff/core.toml, rf_balun.toml, gm.toml and bias.toml | 1 each | | about 2 minutes |
