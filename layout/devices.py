@@ -12,6 +12,7 @@ both_ends). Tap rings guard the devices and the MIM arrays (tap_ring).
 
 import os
 import re
+import sys
 
 import klayout.db as db
 
@@ -609,8 +610,6 @@ class Block:
             under = region.interacting(capm)
             assert under.is_empty(), f"{name} under a MIM unit at {under.bbox().to_dtype(layout.dbu)}"
 
-
-
     @classmethod
     def main(cls, abstract=True):
         """Draw the block from its schematic, or the one the first argument names.
@@ -618,7 +617,6 @@ class Block:
         Writes build/gds/NAME.gds and, with abstract, its LEF abstract
         build/lef/NAME.lef.
         """
-        import sys
         from lef import write_lef
         name = cls.NAME
         schematic = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "ip", f"{name}.spice")
