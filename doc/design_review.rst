@@ -151,7 +151,9 @@ make. Each case below names the run or test that shows its fix.
      - Every MIM of the core is a 30 um unit, each its own instance: 50 units
        of 1.82 pF a side for Cex and 16 a side for Csh, with the two sides'
        Cex in one common-centroid array. The other blocks' MIM above 30 um
-       are listed in the design log for when they are drawn.
+       are listed in the design log for when they are drawn. The bias bank's
+       2 pF caps and the RF balun's coupling cap became two 22.2 um units
+       each when those blocks were drawn (release five, part two).
      - drc and lvs of signoff/core.toml; the load rows at ss_cold and ff_hot
        in the design log
    * - L2
@@ -352,10 +354,14 @@ Review of the plan for releases four to seven
    * - P2
      - Once the balun is drawn, sink_replica_width patches only its schematic.
      - high (fault)
-     - Each layout script will read its sizes from its schematic, and each
-       circuit fault will carry build = "make layout". The balun is drawn in
-       release five.
-     - sink_replica_width with the balun drawn, to come
+     - Each layout script reads its sizes from its schematic, and
+       sink_replica_width and cg_load_length carry build = "make layout", so
+       both slips reach the drawn balun (release five, part two). The
+       degenerated CG sink of release five keeps sink_replica_width's S11 at
+       -10.5 dB at tt against -8 dB, so it stays a listed miss in
+       signoff/pending, and cg_load_length is the fault that moves the model.
+     - faults of signoff/ingmix.toml in the CI run of commit 2705118; the
+       moved model figures in the design log
    * - P3
      - Every lever that raises the RF current at the quad costs IIP3.
      - high
