@@ -705,7 +705,7 @@ The model follows the faulted circuit, so model_gain passes on it, and s11_high 
 
 ### CI of release five, part two
 
-CI ran on a clean clone of commit 2705118 with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 148 passed and model-test passed its 21 checks. signoff/core.toml, rf_balun.toml, gm.toml and bias.toml each ended in SIGNOFF PASS, and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. quad_cross, cg_load_length and gm_rs_unit_open were caught. `make test` took 1246 s of wall time, and the shell counted 95 min 3 s of user and 29 s of system CPU time, 1.59 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 48 minutes. The README's and the datasheet's figures come from this run.
+CI ran on a clean clone of commit 2705118 with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 148 passed and model-test passed its 21 checks. signoff/core.toml, rf_balun.toml, gm.toml and bias.toml each ended in SIGNOFF PASS, and signoff/ingmix.toml in SIGNOFF OPEN, whose one open item is the sink_replica_width fault in signoff/pending. quad_cross, cg_load_length and gm_rs_unit_open were caught. `make test` took 1246 s of wall time, and the shell counted 95 min 3 s of user and 29 s of system CPU time, 1.59 CPU-hours against the 2.0 that this release set. Spread over 2 cores, that CPU time needs about 48 minutes. The README's and the datasheet's figures come from this run. A second CI run, of commit 6a0bd5b (the docs of this run and a tidier layout/devices.py, which draws the same GDS), exited 0 with the same values to the last digit in spec/values.csv, in 1228 s of wall time and 95 min 43 s of user and 30 s of system CPU time, 1.60 CPU-hours.
 
 Every binding row holds its release five margin with the four blocks extracted. The table sets this run beside the CI run of commit 90a31d3 (the core extracted, the other blocks schematics). Between the two, beside the drawings, the bias bank's PMOS went to 100/1, the balun's coupling cap became two units, and the transients took a 25 ps step and the conversion bench 150 ns of settling.
 
