@@ -439,3 +439,23 @@ Review of release four
      - The README describes the GDS as drawn, and every figure of its results
        table comes from one named run.
      - the README's table against the named run
+
+Review of release five's documents
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The LO feedthrough claim held on the run's 8 samples only, and the IF
+       common mode was stale.
+     - low (doc)
+     - Both documents limit the claim to those samples, and the datasheet
+       gives the model bench's level.
+     - the named runs

@@ -33,7 +33,7 @@ Every figure below comes from one run, the CI run (`bash .ci/run`, which runs `m
 | Model against transistors, gain, worse range | 0.09 dB | 0.26 dB | 0.07 dB | at most 0.5 dB | model |
 | Model IIP3 against transistors, worse range | 0.26 dB | 0.29 dB | 0.17 dB | at most 1 dB (own row) | model |
 
-In that run, signoff/ingmix.toml ends in `SIGNOFF OPEN ingmix (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, signoff/core.toml in `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, and signoff/rf_balun.toml, gm.toml and bias.toml each in SIGNOFF PASS. Every binding row is met at every corner. The LO feedthrough meets its stretch limit on all 8 samples. The one open item is the planted fault sink_replica_width, which the degenerated CG sink of release five no longer lets reach S11, and which signoff/pending lists. quad_cross, cg_load_length and the Gm's layout fault gm_rs_unit_open are caught. signoff marks each row "met on the schematic", because the LO balun and the IF buffer have no layout yet. The noise figure is an upper-bound estimate from .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot, as signoff/pending says.
+In that run, signoff/ingmix.toml ends in `SIGNOFF OPEN ingmix (not signed off): 2 passed; open: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, signoff/core.toml in `SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals`, and signoff/rf_balun.toml, gm.toml and bias.toml each in SIGNOFF PASS. Every binding row is met at every corner. The LO feedthrough meets its stretch limit on the 8 samples of this run, but other mismatch samples exceed -40 dBc in the low range. The datasheet gives two further draws at tt, and signoff/pending lists the row. The one item that signoff leaves open is the planted fault sink_replica_width, which the degenerated CG sink of release five no longer lets reach S11, and which signoff/pending lists. quad_cross, cg_load_length and the Gm's layout fault gm_rs_unit_open are caught. signoff marks each row "met on the schematic", because the LO balun and the IF buffer have no layout yet. The noise figure is an upper-bound estimate from .noise runs with the quad held switched (the recipe is in benches/noise.sp), and it misses its stretch limit at tt and ff_hot, as signoff/pending says.
 
 The high range's IIP3 and the input 1 dB compression points are not CI figures. doc/datasheet.md and doc/design_log.md give them with the runs that made them.
 

@@ -11,9 +11,11 @@ A common-gate and common-source balun turns the single-ended RF input into a dif
 | VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
 | RF_IN | input | -30 dBm nominal at 932 MHz | 50 ohm match by the common-gate device. The pin sits near 0.5 V, so AC couple the source |
 | LO_IN | input | 0 dBm from 50 ohm at 888 MHz | terminated on chip in 50 ohm and AC coupled |
-| IF_P, IF_N | output | 44 MHz, common mode near 0.32 V at tt | drives 750 ohm differential with 1 pF to VSS on each side |
+| IF_P, IF_N | output | 44 MHz, common mode 0.37 V at tt, 0.31 to 0.41 V over the corners | drives 750 ohm differential with 1 pF to VSS on each side |
 | RANGE | input | 1.8 V CMOS | 1 selects the high range, 0 the low range |
 | IREF | input | 100 uA sunk into the pin | from the chip's reference |
+
+The buffer's replica bias sets the IF pins' common mode, which moves with supply and temperature. The model bench read it from its operating point as 0.37 V at tt, 0.31 V at ss_cold and 0.41 V at ff_hot (`signoff sim signoff/ingmix.toml model --corner CORNER` at each corner on commit 89de262, with the core, the RF balun, the Gm and the bias bank extracted). Those three corners do not bound every mix of process, supply and temperature, so leave margin if you couple the next stage at DC, or couple it through capacitors.
 
 ## Operating conditions
 
@@ -49,6 +51,13 @@ Every figure of this table comes from the CI run of commit 2705118 on a clean cl
 | Model IIP3 against transistors, worse range | 0.26 dB | 0.29 dB | 0.17 dB | at most 1 dB (own row) | model |
 
 The noise figure is an upper-bound estimate from .noise runs with the quad held switched, because ngspice has no periodic noise analysis, and it misses the 15 dB stretch limit at tt and ff_hot. The high range's IIP3 is -6.56, -8.10 and -5.90 dBm at tt, ss_cold and ff_hot, from `signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1` (the command of `make twotone-high`) on commit 8b7ea5f (core, RF balun, Gm and bias bank extracted). The specification's IIP3 row judges the low range only. The input 1 dB compression points under Operating conditions come from the compression bench on the same commit.
+
+The LO feedthrough holds its stretch limit on the 8 samples of the run, but other mismatch samples exceed -40 dBc in the low range. Two further draws at tt outside CI show the spread (`signoff sim signoff/ingmix.toml conversion --corner tt --samples N --seed S` on commit 89de262, with the four blocks extracted). The bench prints the worse range, and each range's figure below comes from that run's own tables through measure/figures.py. Budget the IF filter's LO rejection on this spread, not on the table's worst of 8.
+
+| Seed | Samples | Worst, low range | Worst, high range | Samples over -40 dBc |
+|---|---|---|---|---|
+| 2 | 16 | -40.5 dBc | -45.0 dBc | none |
+| 3 | 32 | -39.0 dBc | -43.5 dBc | 2, both in the low range |
 
 ## Area and current
 
