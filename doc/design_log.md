@@ -751,4 +751,4 @@ Each run is one ngspice process on one thread, timed from its deck to the last f
 
 ### CI of the documents' LO feedthrough and IF common mode
 
-CI ran on a clean clone of commit 370feed, which changed only the README, the datasheet, the design review and signoff/pending, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 148 passed and model-test passed. The five configurations ended as in the CI run of commit 2705118, and spec/table.md holds the same figures. `make test` took 943 s of wall time, and the shell counted 73 min 28 s of user and 45 s of system CPU time, 1.24 CPU-hours. The circuit and benches are those of commit 2705118, so the fall from 1.59 CPU-hours comes from the machine, not the design.
+CI ran on a clean clone of commit 370feed, which changed only the README, the datasheet, the design review and signoff/pending, with shared/ beside it and a HOME that did not exist, on eight cores, and exited 0. The unit tests gave 148 passed and model-test passed. The five configurations ended as in the CI run of commit 2705118, and spec/table.md holds the same figures. `make test` took 943 s of wall time, and the shell counted 73 min 28 s of user and 45 s of system CPU time, 1.24 CPU-hours. The circuit and benches are those of commit 2705118, which took 1.59 CPU-hours. The cause of the difference was not traced.
