@@ -52,7 +52,7 @@ Every figure of this table comes from the CI run of commit 2705118 on a clean cl
 
 The noise figure is an upper-bound estimate from .noise runs with the quad held switched, because ngspice has no periodic noise analysis, and it misses the 15 dB stretch limit at tt and ff_hot. The high range's IIP3 is -6.56, -8.10 and -5.90 dBm at tt, ss_cold and ff_hot, from `signoff sim signoff/ingmix.toml twotone_high --corner tt,ss_cold,ff_hot --samples 0 --at high_range=1` (the command of `make twotone-high`) on commit 8b7ea5f (core, RF balun, Gm and bias bank extracted). The specification's IIP3 row judges the low range only. The input 1 dB compression points under Operating conditions come from the compression bench on the same commit.
 
-The LO feedthrough holds its stretch limit on the 8 samples of the run, but other mismatch samples exceed -40 dBc in the low range. Two further draws at tt outside CI show the spread (`signoff sim signoff/ingmix.toml conversion --corner tt --samples N --seed S` on commit 89de262, with the four blocks extracted). The bench prints the worse range, and each range's figure below comes from that run's own tables through measure/figures.py. Budget the IF filter's LO rejection on this spread, not on the table's worst of 8.
+The LO feedthrough holds its stretch limit on the 8 samples of the run, but other mismatch samples exceed -40 dBc in the low range. Two further draws at tt outside CI show the spread (`signoff sim signoff/ingmix.toml conversion --corner tt --samples N --seed S` on commit 89de262, with the four blocks extracted). The bench prints the worse range, and each range's figure below comes from each draw's own tables through measure/figures.py. Budget the IF filter's LO rejection on this spread, not on the table's worst of 8.
 
 | Seed | Samples | Worst, low range | Worst, high range | Samples over -40 dBc |
 |---|---|---|---|---|
